@@ -1,0 +1,50 @@
+# Lakhv: build, simulate and sign off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lakhv.toml
+CORNERS := tt ss_hot ss_cold ff_cold
+BLOCKS := circuits/lakhv_clkdrv.spice circuits/lakhv_pump.spice circuits/lakhv_divider.spice \
+          circuits/lakhv_comp.spice circuits/lakhv.spice
+STRESS_BENCHES := hvgen pump_load pump_open
+
+export TMPDIR := /tmp
+
+.PHONY: all build typ corners mc test unit signoff layout model clean
+
+all: build
+
+build: build/ctrl/lakhv_ctrl.spice $(STRESS_BENCHES:%=build/stress/%.inc)
+
+build/ctrl/lakhv_ctrl.spice: rtl/lakhv_ctrl.sv rtl/netlist.py
+	$(PYTHON) rtl/netlist.py --output $@
+
+# the controller is 1.8 V logic, left out of the 5 V ratings
+build/stress/%.inc: benches/%.sp benches/stress.py $(BLOCKS)
+	$(PYTHON) benches/stress.py $< --circuits $(BLOCKS) --skip lakhv_ctrl --output $@
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) hvgen --corner tt
+
+corners: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) hvgen --corner $$corner || exit 1; done
+
+mc: build
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 30 || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+test: build unit signoff
+
+layout:
+	@echo "make layout: the pump layout is not built yet (listed in signoff/pending)"; exit 1
+
+model:
+	@echo "make model: the model is not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

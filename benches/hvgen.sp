@@ -1,0 +1,60 @@
+* Lakhv whole generator: reset, calibration, rise and hold under 40 pF and 10 uA
+
+.param tramp=1u
+.param tperiod=200n
+.param tstop=72u
+
+* supplies ramp from 0 V, so every node and the divider start discharged
+Vvdd VDD 0 pwl(0 0 {tramp} {vdd})
+Vvddl VDDL 0 pwl(0 0 {tramp} {vddl})
+Vvss VSS 0 0
+
+* reference and clock through a source resistance, 1 ns edges
+Vref VREFS 0 pwl(0 0 {tramp} 1.2)
+Rref VREFS VREF 500
+Vclk CLKS 0 pulse(0 {vddl} {tramp+50n} 1n 1n {tperiod/2-1n} {tperiod})
+Rclk CLKS CLK 100
+
+* power-on reset released at the end of the supply ramp
+Vrstn RSTNS 0 pwl(0 0 {tramp} 0 {tramp+1n} {vddl})
+Rrstn RSTNS RSTN 100
+
+* ratio trim chosen at typical
+.param rtrim0=1 rtrim1=1 rtrim2=1 rtrim3=0
+Vrt0 RTRIM0 0 {rtrim0*vdd}
+Vrt1 RTRIM1 0 {rtrim1*vdd}
+Vrt2 RTRIM2 0 {rtrim2*vdd}
+Vrt3 RTRIM3 0 {rtrim3*vdd}
+
+XDUT VDD VDDL VSS CLK RSTN VREF RTRIM0 RTRIM1 RTRIM2 RTRIM3 VOUT READY lakhv
+
+* EEPROM load: 40 pF and a 10 uA sink that is constant above 1 V
+Cload VOUT 0 40p
+Bload VOUT 0 I = 10u*min(max(v(VOUT), 0), 1)
+Cready READY 0 20f
+
+.include $ROOT/circuits/lakhv.spice
+
+.save v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst)
+.save v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
+.save i(Vvdd) i(Vvddl)
+
+.options method=gear klu
+.tran 5n {tstop} uic
+
+.control
+set num_threads=1
+run
+rusage totcputime
+.endc
+
+.include $ROOT/build/stress/hvgen.inc
+
+.control
+linearize v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) i(Vvdd) i(Vvddl)
+set wr_singlescale
+set wr_vecnames
+wrdata hvgen.txt v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) i(Vvdd) i(Vvddl)
+.endc
+
+.end

@@ -1,0 +1,72 @@
+pump_load: clock driver and pump into 8.0 V, then 8.4 V and 7.6 V, through 1 kOhm
+
+* supplies and bench sources
+VDD vdd 0 pwl(0 0 1u {vdd})
+VDDL vddl 0 pwl(0 0 1u {vddl})
+VCLKIN clkin 0 pulse(0 {vddl} 1.1u 1n 1n 99n 200n)
+RCLK clkin clk 200
+VREFIN vrefin 0 pwl(0 0 1u 1.2)
+RREF vrefin vref 1k
+VPEN penin 0 pwl(0 0 1u {vddl})
+RPEN penin pen 1k
+VEN enin 0 pwl(0 0 1u {vdd})
+REN enin en 1k
+
+xdrv clk en pen vref phi1 phi2 enb vdd vddl 0 lakhv_clkdrv
+xpump phi1 phi2 enb vout vdd 0 lakhv_pump
+
+* load: 40 pF plain capacitor and the held output
+* The held voltage ramps up slowly so that VOUT never runs ahead of the pump's top node.
+CLOAD vout 0 40p
+RHOLD vout vh 1k
+VHOLD vh 0 pwl(0 0 2u 0 22u 8.0 40u 8.0 41u 8.4 55u 8.4 56u 7.6 70.2u 7.6)
+
+.save v(vout) v(vdd) v(phi1) v(phi2) v(enb) i(vdd) i(vhold)
++ v(xdrv.vclk) v(xdrv.hold) v(xdrv.top) v(xdrv.bot) v(xdrv.dr1) v(xdrv.dr2)
++ v(xpump.n0) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.n4) v(xpump.n5)
++ v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.g4) v(xpump.g5) v(xpump.go)
++ v(xpump.m2) v(xpump.m3) v(xpump.m4) v(xpump.m5)
+
+.tran 0.5n 70.2u uic
+
+.control
+set num_threads=1
+run
+
+* delivered current over whole cycles on each plateau
+meas tran ihold avg i(vhold) from=30.1u to=40.1u
+meas tran ihold_first avg i(vhold) from=30.1u to=35.1u
+meas tran ihold_last avg i(vhold) from=35.1u to=40.1u
+meas tran ihold84 avg i(vhold) from=47.1u to=55.1u
+meas tran ihold76 avg i(vhold) from=62.1u to=70.1u
+meas tran isupply avg i(vdd) from=30.1u to=40.1u
+meas tran vclk_avg avg v(xdrv.vclk) from=30.1u to=40.1u
+let iout_ua = 1e6*ihold
+let iout84_ua = 1e6*ihold84
+let iout76_ua = 1e6*ihold76
+let idd_ua = -1e6*isupply
+echo "iout_ua = $&iout_ua"
+let iout_drift_ua = 1e6*(ihold_last - ihold_first)
+echo "iout_drift_ua = $&iout_drift_ua"
+echo "iout84_ua = $&iout84_ua"
+echo "iout76_ua = $&iout76_ua"
+echo "idd_ua = $&idd_ua"
+echo "vclk = $&vclk_avg"
+
+* node peaks with the output at 8.0 V
+meas tran vn1_max max v(xpump.n1) from=30u to=40u
+meas tran vn2_max max v(xpump.n2) from=30u to=40u
+meas tran vn3_max max v(xpump.n3) from=30u to=40u
+meas tran vn4_max max v(xpump.n4) from=30u to=40u
+meas tran vn5_max max v(xpump.n5) from=30u to=40u
+echo "vn1_max = $&vn1_max"
+echo "vn2_max = $&vn2_max"
+echo "vn3_max = $&vn3_max"
+echo "vn4_max = $&vn4_max"
+echo "vn5_max = $&vn5_max"
+.endc
+
+* device stress over the whole run
+.include $ROOT/build/stress/pump_load.inc
+
+.end

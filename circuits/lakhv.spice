@@ -1,0 +1,35 @@
+* Lakhv top level: the blocks wired, nothing else
+
+.subckt lakhv VDD VDDL VSS CLK RSTN VREF RTRIM0 RTRIM1 RTRIM2 RTRIM3 VOUT READY
+
+* start-up controller, 1.8 V logic
+Xctrl CLK RSTN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY VDDL VSS lakhv_ctrl
+
+* comparator with its offset trim
+Xcomp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL VSS lakhv_comp
+
+* clock driver and pump
+Xclkdrv CLK EN PEN VREF PHI1 PHI2 ENB VDD VDDL VSS lakhv_clkdrv
+Xpump PHI1 PHI2 ENB VOUT VDD VSS lakhv_pump
+
+* capacitive divider
+Xdivider VOUT TAP RST RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL VSS lakhv_divider
+
+* estimated wire loads between the blocks
+Cw_tap TAP VSS 10f
+Cw_en EN VSS 20f
+Cw_cmp CMP VSS 20f
+Cw_trim0 TRIM0 VSS 15f
+Cw_trim1 TRIM1 VSS 15f
+Cw_trim2 TRIM2 VSS 15f
+Cw_trim3 TRIM3 VSS 15f
+Cw_trim4 TRIM4 VSS 15f
+Cw_cal CAL VSS 15f
+Cw_rst RST VSS 20f
+Cw_pen PEN VSS 20f
+Cw_phi1 PHI1 VSS 100f
+Cw_phi2 PHI2 VSS 100f
+Cw_enb ENB VSS 20f
+Cw_vout VOUT VSS 50f
+
+.ends lakhv

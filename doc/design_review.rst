@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. The first review (R1 to R10) changed the plan; the
+second (S1 and S2) was taken into the first cut of the blocks. Each finding
+below was a failing case worked by hand. The last column names the bench or row
+of ``signoff/lakhv.toml`` that now covers it, or says that it is still pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Flying capacitors driven at VDD = 3.6 V put 2 x 3.6 = 7.2 V across each
+       inner switch and stage inverter, against 5.5 V.
+     - rating broken at ff_cold and tt
+     - The phases swing on VCLK, made from VREF and held at or below 2.75 V
+       at every corner (1.8 to 1.9 V as built, see S1).
+     - ``stress_*`` rows on hvgen and pump_load at every corner, ``vclk_max``
+       on the clkdrv bench
+   * - R2
+     - A decision that gated the cycle after next made every burst two steps,
+       0.50 V of ripple at ff_cold.
+     - ripple row broken
+     - Transfer while CLK is high, latch on the falling edge, EN sampled on the
+       next rising edge, so the decision runs or skips the very next cycle.
+     - hvgen ``vout_ripple`` and ``vout_mean`` at every corner
+   * - R3
+     - The strength budget implied 9.44 V open loop on the schematic, under
+       the 9.5 V row before extraction.
+     - open-loop row broken
+     - Open loop budgeted at 9.8 V or more on the schematic at ss_hot.
+     - pump_open at ss_hot (schematic; extracted once the pump is drawn)
+   * - R4
+     - The self-gated last transfer loses about 1.1 V at 8 V body bias, so the
+       pump stalls at ss or the top node passes 11 V at ff_cold.
+     - rise, mean or junction rating broken
+     - See S1, which replaced the self-gated transfer.
+     - node peaks of pump_load and hvgen, ``stress_substrate`` rows
+   * - R5
+     - A 16-cycle settle let the search decide its MSB on a bias still moving
+       at 4.5 us.
+     - offset, mean and function at risk
+     - 32 settle cycles (6.4 us). Every bench releases RSTN at the end of the
+       supply ramp.
+     - bias_start (``bias_startup``), trim from a supply ramp, hvgen
+   * - R6
+     - Open-loop model points at ff_cold head for 17 V, past every rating, and
+       halve the fitted Rout.
+     - rating broken, model corrupted
+     - The model's pump points are taken with the output held at 7.6 and
+       8.4 V; open loop only at ss_hot.
+     - pump_load; the model is not built yet (pending)
+   * - R7
+     - CI of 23 to 39 minutes against a 30-minute aim.
+     - CI time
+     - Budgets by count: 8 CPU minutes a whole-generator run, 15 CPU seconds a
+       trim sample. A short divider bench carries the divider fault.
+     - CPU times in the README
+   * - R8
+     - The VOUT discharge switch holds 8 to 8.6 V from gate to drain, against
+       a misstated 5.5 V gate limit.
+     - plan's own rating broken
+     - Ratings restated: 5.5 V gate to source, 10.5 V gate to drain on the
+       drain side.
+     - ``stress_g5_vgd`` and ``stress_g5_vgs`` rows on hvgen
+   * - R9
+     - A pfet_g5v0d10v5 input pair at 1.2 V common mode on 2.7 V keeps 40 to
+       80 mV for its tail at ss_cold.
+     - offset and function at ss_cold
+     - Native NMOS pair or n-well tied to the common source, 150 mV of tail
+       headroom at ss_cold.
+     - trim and hvgen at ss_cold
+   * - R10
+     - A binary search leaves up to one LSB, so a 2 mV LSB leaves no margin on
+       the 2 mV row.
+     - offset margin
+     - Trim LSB at most 1.5 mV at every corner.
+     - trim ``offset_trimmed`` over 30 samples at every corner, ``lsb_mv``
+   * - S1
+     - Open loop at ss_hot with a self-gated output transfer puts the top node
+       at VOUT + 1.1 V + one step, 11.2 to 12.0 V for the 9.8 to 10.6 V window,
+       above the 11 V junction limit.
+     - rating broken in pump_open
+     - Held (9.48 V open loop with the top node at VOUT + 1.36 V). The
+       output transfer is a PMOS gated by an inverter between VOUT and n4,
+       and stage 5 is a PMOS too. VCLK is about 1.9 V so that the open loop
+       stays in 9.8 to 10.6 V with the top node under 11 V.
+     - pump_open node peaks at ss_hot, ``stress_substrate``
+   * - S2
+     - C_top is a stack of cap_mim_m3_1 under cap_mim_m3_2 while C_bot is
+       single cap_mim_m3_1. With m3_2 10% high the output regulates at 7.69 V,
+       and the corners move both dielectrics together, so no row sees it.
+     - mean row broken, unseen
+     - C_bot and its trim units are built from the same two-layer stack as
+       C_top, so the ratio does not depend on either dielectric alone.
+     - divider_skew (the two types skewed by 10% in opposite directions)

@@ -1,0 +1,124 @@
+Design failures
+===============
+
+Each failure met while designing Lakhv, with its cause and the fix. The bench
+that showed it is named so that it can be repeated.
+
+Clock driver and pump
+---------------------
+
+Open loop stalled at 6.2 V (pump_open, ss_hot)
+   The first cut had a 5 ns non-overlap gap and 10/0.9 switches. While both
+   phases are low, each switch's control inverter conducts through both of
+   its devices, the switch gate sits mid-rail and the switch leaks backwards.
+   The gap is now about 1 ns and the switches are 2/0.9.
+
+448 uA from VDD at ss_hot (pump_load)
+   An internal net ``pen`` was the port ``PEN``, because SPICE names are not
+   case sensitive, so the level shifter's output fought the bench's PEN
+   source. The net is now ``penh``.
+
+Self-gated output transfer (pump_open, ss_hot)
+   Open loop reached 9.48 V with the top node at VOUT + 1.36 V, so a pump
+   sized up to the 9.8 V budget would put the top node near 11.2 V, over the
+   11 V junction limit. With a native stage 5 as well the pump stalled at
+   6.17 V. The output is now a PMOS gated by an inverter between VOUT and n4
+   (10.31 V open loop, top node 10.66 V).
+
+Stage 5 locked up at ss_cold (pump_load)
+   A native stage-5 switch had only VOUT on its gate, one swing above n5, and
+   the pump delivered -0.07 uA into 8.0 V. Stage 5 is now a PMOS driven over
+   2 VCLK (23.9 uA at ss_cold).
+
+False 10.2 V gate stress figure (pump_load)
+   A measure named ``vout`` created a vector that shadowed the node in
+   ``v(vout)``. Measures are named apart from nodes, and the stress figures
+   now come from ``benches/stress.py``.
+
+Non-overlap of 0.15 ns (clkdrv)
+   The pull-downs were too weak for the 21 pF phase load. 150/0.5 pull-downs
+   and a four-inverter feedback at L = 1 give 0.74 to 1.88 ns.
+
+VCLK budget moved from 2.4 V to 1.9 V
+   With switches that lose no threshold, the open-circuit voltage is close to
+   VDD + 5 VCLK, 14.7 V at VCLK = 2.4 V. The open-loop window and the 11 V
+   junction limit cap it near 12 V, so VCLK is made as 2 VREF less one native
+   Vgs, 1.8 to 1.9 V, which also can never pass 2 VREF.
+
+Backflow at the end of every burst (hvgen, tt)
+   Skipped cycles left both phases low, so every switch leaked backwards from
+   the first idle edge on. VOUT fell by about 0.15 V at the end of each burst
+   and the ripple at tt was 0.34 V against 0.4 V. A skipped cycle now keeps
+   PHI2 high and PHI1 low, the state that ends a running cycle, so the pump
+   sees no edge while idle.
+
+Comparator
+----------
+
+Hysteresis of about 2 mV (trim)
+   The hold latch's NAND gates sat directly on the regenerative latch, and
+   their input capacitance depended on the held state. The latch now drives
+   equal inverters and a NOR latch, which leaves under 0.05 mV.
+
+25 mV imbalance at code 16 (trim)
+   Each trim bit was one device of width 1 to 16 um, and the widths fell in
+   different model bins. Every unit is now its own 1 x 16 instance.
+
+Bias at twice its current (bias_start)
+   The start-up pull-down was too weak, so the start-up device kept pulling
+   the bias node and the bias settled at 1.9 uA. It was widened to W = 10,
+   L = 1.
+
+L = 40 um pull-up refused
+   The model's length bins end at 20 um. Two L = 20 devices are placed in
+   series.
+
+First trim step 2.6 mV and 1.7 times wider over temperature (trim)
+   A plain mirror made the step follow the bias, not the pair's gm. The trim
+   unit current now follows VREF over a resistor while the pair's gm follows
+   the bias resistor, and the step is 0.94 to 1.06 mV over the corners.
+
+TAP loaded with 133 fF
+   The gate-drain capacitance of a 40/2 input pair was multiplied by the
+   first-stage gain. A 20/2 pair brings the load to 71 to 75 fF.
+
+Trim step 1.58 mV at ss_cold (trim, mismatch)
+   The one-unit LSB cell mismatched. Longer units and a smaller nominal step
+   bring the worst step over 30 samples to 1.34 mV.
+
+2.2 mV residual at ff_cold, sample 11 (trim)
+   Decisions near the trip point scattered by up to 2 mV with trapezoidal
+   integration. The trim deck runs with ``method=gear``, which matches a
+   ``reltol=1e-4`` run at half its CPU time.
+
+Trim bench at 20 CPU seconds a sample
+   The plan allows 15. Default tolerances, one neighbouring code for the LSB
+   and 0.1 mV resolution bring it to about 11 s.
+
+Divider
+-------
+
+TAP leakage at 125 C (divider, ss_hot)
+   With minimum-length switches the hold drift was -16.4 mV at VOUT against
+   the 10 mV budget, because each off 5 V NMOS leaks 57 pA. The trim switches
+   are now L = 4, leaving about 8 pA, mostly drain junction.
+
+Reset injection against leakage (divider, ff at 125 C)
+   An L = 1 reset switch still drifted -6.2 mV, and each longer length doubles
+   the injected charge. The reset switch is L = 2 with a half-area dummy
+   driven after it turns off. Injection went from -3 mV to +0.4 mV and the
+   worst hold error from -9.2 mV to -3.7 mV.
+
+Controller
+----------
+
+Missed clock edges at transistor level (controller alone in ngspice)
+   Fed straight from the bench's source resistance, the first netlist started
+   its sequence 8 cycles late at tt. A clock buffer (clkbuf_4, by
+   ``clkbufmap``) fixed tt, but the counter still skipped or repeated counts
+   at ff_cold and ss_cold. Estimated wire loads on every net (1 fF and 0.5 fF
+   a pin) and ``method=gear`` made it count correctly at all four corners.
+
+``$isunknown`` of a concatenation in Icarus 13
+   It reported known outputs as unknown. The testbench uses a reduction XOR
+   instead.

@@ -1,0 +1,115 @@
+import copy
+import importlib.util
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("ctrl_netlist", ROOT / "rtl" / "netlist.py")
+netlist = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(netlist)
+
+KIT_PINS = netlist.read_cell_pins((CASES / "netlist_kit.spice").read_text())
+
+
+def small_design():
+    return json.loads((CASES / "netlist_small.json").read_text())
+
+
+def instances(text):
+    """Instance nodes by cell type, in the order written."""
+    found = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].startswith("X"):
+            found.setdefault(tokens[-1], []).append(tokens[1:-1])
+    return found
+
+
+def test_kit_pin_order_with_continuation():
+    assert KIT_PINS["sky130_fd_sc_hd__a21oi_1"] == ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert KIT_PINS["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def test_known_netlist():
+    text = netlist.write_netlist(small_design(), KIT_PINS, "/kit/cells.spice")
+    lines = text.splitlines()
+    assert lines[1] == ".include /kit/cells.spice"
+    assert ".subckt lakhv_ctrl CLK RSTN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY VPWR VGND" in lines
+    assert lines[-1] == ".ends lakhv_ctrl"
+    cells = instances(text)
+    assert cells["sky130_fd_sc_hd__dfrtp_1"] == [["CLK", "n14", "RSTN", "VGND", "VGND", "VPWR", "VPWR", "READY"]]
+    assert cells["sky130_fd_sc_hd__inv_1"] == [["CMP", "VGND", "VGND", "VPWR", "VPWR", "n14"]]
+    assert cells["sky130_fd_sc_hd__a21oi_1"] == [["CMP", "RSTN", "CLK", "VGND", "VGND", "VPWR", "VPWR", "RST"]]
+    ties = cells["sky130_fd_sc_hd__conb_1"]
+    assert ["VGND", "VGND", "VPWR", "VPWR", "TRIM1", "TRIM0"] in ties
+    assert ["VGND", "VGND", "VPWR", "VPWR", "CAL", "PEN"] in ties
+    floating = [nodes for nodes in ties if nodes[4] == "TRIM4"]
+    assert len(floating) == 1 and floating[0][5].startswith("nc")
+
+
+def test_real_kit_pin_order():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    text = (Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    pins = netlist.read_cell_pins(text)
+    assert pins["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert pins["sky130_fd_sc_hd__conb_1"] == ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
+
+
+def test_cell_missing_from_kit_fails():
+    design = small_design()
+    design["modules"]["lakhv_ctrl"]["cells"]["invert"]["type"] = "nokit__inv_1"
+    with pytest.raises(netlist.NetlistError, match="not in the kit"):
+        netlist.write_netlist(design, KIT_PINS, "/kit/cells.spice")
+
+
+def test_garbled_json_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", str(tmp_path)))
+    status = netlist.main(["--json", str(CASES / "netlist_garbled.json"), "--output", str(tmp_path / "out.spice")])
+    assert status != 0
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("damage", ["no_module", "missing_port", "undriven_output", "shared_net",
+                                    "constant_pin", "unknown_pin", "open_input", "two_drivers"])
+def test_bad_design_fails(damage):
+    design = copy.deepcopy(small_design())
+    module = design["modules"]["lakhv_ctrl"]
+    cells = module["cells"]
+    if damage == "no_module":
+        design["modules"] = {"other": module}
+    elif damage == "missing_port":
+        del module["ports"]["ready"]
+    elif damage == "undriven_output":
+        del cells["tie_d"]
+    elif damage == "shared_net":
+        module["ports"]["pen"]["bits"] = [10]
+    elif damage == "constant_pin":
+        cells["gate"]["connections"]["B1"] = ["1"]
+    elif damage == "unknown_pin":
+        cells["invert"]["connections"]["B"] = [4]
+    elif damage == "open_input":
+        del cells["gate"]["connections"]["A2"]
+    elif damage == "two_drivers":
+        cells["invert"]["connections"]["Y"] = [13]
+    with pytest.raises(netlist.NetlistError):
+        netlist.write_netlist(design, KIT_PINS, "/kit/cells.spice")
+
+
+def test_no_subckt_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_cell_pins("* nothing here\n")
+
+
+def test_device_count():
+    cells = (".subckt cell_a A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n"
+             ".subckt cell_b A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    text = "X1 a b VPWR VGND cell_a\nX2 b c VPWR VGND cell_a\nX3 c d VPWR VGND cell_b\n"
+    assert netlist.device_count(text, cells) == 5
