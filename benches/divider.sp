@@ -1,7 +1,7 @@
 Lakhv divider alone: ratio, trip point and drift over the hold, from a discharged divider
 
-.param code=7
-.param t_release=4u vout_final=8.0
+.param code=9
+.param t_release=4u vout_final=8.2
 
 * Supplies from 0 V
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -27,8 +27,8 @@ Rout vout_drive vout 10k
 
 Xdut vout tap rst rtrim0 rtrim1 rtrim2 rtrim3 vdd vddl 0 lakhv_divider
 
-* Comparator input switch and gate on TAP, an estimate until the comparator lands
-Ccomp tap 0 50f
+* comparator input on TAP (71 to 75 fF at CAL = 0) and the top-level wire
+Ccomp tap 0 83f
 
 .control
 set num_threads=1

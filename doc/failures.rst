@@ -122,3 +122,18 @@ Missed clock edges at transistor level (controller alone in ngspice)
 ``$isunknown`` of a concatenation in Icarus 13
    It reported known outputs as unknown. The testbench uses a reduction XOR
    instead.
+Whole generator
+---------------
+
+Controller stalled with trapezoidal integration (hvgen, first 20 us, tt)
+   With ``bypass=1`` and the default trapezoidal method, the controller's
+   counter stopped for about 10 us during the search, so the pump was released
+   late. The bench uses ``method=gear`` with ``bypass=1``, which gave the same
+   VOUT as gear alone to 1 mV at 20 us, in 30% less CPU time.
+
+Whole-generator run too slow for CI (hvgen, ff_cold)
+   At ff_cold the run had not finished after 40 minutes of wall time, the
+   bench's first time-out. Most of the time goes to the controller's 740
+   transistors and the sharp edges at every clock edge. With ``bypass=1`` and
+   a time-out of 100 minutes the run completes, but it is still far over the
+   plan's 8 CPU minutes, which stays listed in ``signoff/pending``.
