@@ -10,6 +10,9 @@ STRESS_BENCHES := hvgen pump_load pump_open
 
 export TMPDIR := /tmp
 
+comma := ,
+space := $(subst ,, )
+
 .PHONY: all build typ corners mc test unit signoff layout model clean
 
 all: build
@@ -27,10 +30,11 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) hvgen --corner tt
 
 corners: build
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) hvgen --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) hvgen --corner $(subst $(space),$(comma),$(CORNERS))
 
+# comparator trim and divider over 30 fixed-seed mismatch samples at every corner
 mc: build
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 30 || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) trim divider --corner $(subst $(space),$(comma),$(CORNERS)) --samples 30
 
 unit:
 	$(PYTHON) -m pytest -q tests

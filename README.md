@@ -42,6 +42,24 @@ make test    # unit tests and the whole sign-off, as CI runs them
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
 
+## Verification
+
+`signoff/lakhv.toml` includes the locked `signoff/lakhv.limits.toml` and adds the benches and our own rows. Every bench starts with all nodes at 0 V and the supplies ramping in 1 us, so the divider starts discharged, and RSTN rises at the end of the ramp.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| hvgen | the whole generator with the controller as kit transistors: reset, calibration, rise and the 20 us hold under 40 pF and 10 uA | works, vout_mean, vout_ripple, vout_peak, rise_us, idd_ua, code, stress_* |
+| trim | the comparator from a supply ramp, the controller's search repeated in one ngspice process, then the residual trip point (30 mismatch samples a corner) | offset_before_mv, offset_after_mv, code, lsb_mv |
+| pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA at ss_hot only | iout_ua, vout, node peaks, stress_* |
+| clkdrv | clock driver on the pump's flying capacitors, with skipped cycles | vclk, non-overlap gaps, gating errors |
+| divider, divider_skew | divider alone through reset, ramp and a 70 us hold; the two MIM dielectrics skewed 10% in opposite directions | ratio, hold_error_mv, skew_pct |
+| bias_start, comp_delay, comp_noise | comparator bias start-up for 1 us and 100 us ramps, decision delay, preamplifier noise from .noise (an estimate) | settle_us, delay_ns, vnoise_uv |
+| logic | the controller's self-checking Icarus bench with its reset test | failures, unknown_outputs |
+
+The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 device, the largest voltage between two terminals of every native, the largest n+ diffusion or n-well voltage above the substrate and the largest voltage across every MIM, over the whole run. `benches/stress.py` writes them from the netlists into `build/stress/`.
+
+Two planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio) and a search that keeps a bit on the wrong decision (caught by the logic bench).
+
 ## CPU time
 
 CPUTIME
