@@ -13,11 +13,15 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build typ corners mc test unit signoff layout model clean
+.PHONY: all build python typ corners mc test unit signoff layout model clean
 
 all: build
 
-build: build/ctrl/lakhv_ctrl.spice $(STRESS_BENCHES:%=build/stress/%.inc)
+# Python packages of the benches and tests, installed once
+python:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
+
+build: python build/ctrl/lakhv_ctrl.spice $(STRESS_BENCHES:%=build/stress/%.inc)
 
 build/ctrl/lakhv_ctrl.spice: rtl/lakhv_ctrl.sv rtl/netlist.py
 	$(PYTHON) rtl/netlist.py --output $@
@@ -36,7 +40,7 @@ corners: build
 mc: build
 	$(SIGNOFF) sim $(CONFIG) trim divider --corner $(subst $(space),$(comma),$(CORNERS)) --samples 30
 
-unit:
+unit: python
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -9,8 +9,8 @@ divider in 2 more and then pumps. From release it reaches 8.0 V in about
 11 us into 40 pF and 10 uA.
 
 Every figure below is from the schematic, with estimated wire loads, in the
-sign-off run of this commit (``make test``, which runs ``signoff run
-signoff/lakhv.toml``). Nothing here comes from an extracted layout yet, and
+sign-off run of ``.ci/run`` on commit c0ffd51 (``make test``, which runs
+``signoff run signoff/lakhv.toml``). Nothing here comes from an extracted layout yet, and
 the model is not built yet.
 
 Pins
@@ -80,7 +80,61 @@ native threshold (about 1.9 V), so the pump's strength barely depends on VDD.
 Whole generator
 ---------------
 
-RESULTS_HVGEN
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Mean output over the hold (V)
+     - 7.977
+     - 7.985
+     - 7.961
+     - 7.981
+     - 7.84 to 8.16
+   * - Ripple, peak to peak (V)
+     - 0.212
+     - 0.237
+     - 0.186
+     - 0.211
+     - at most 0.4
+   * - Highest output (V)
+     - 8.091
+     - 8.093
+     - 8.064
+     - 8.098
+     - at most 8.6
+   * - Rise from release to 98% of the mean (us)
+     - 10.8
+     - 10.8
+     - 11.2
+     - 11.4
+     - at most 40 at ss_hot
+   * - Supply current in regulation (uA)
+     - 95.6
+     - 102.4
+     - 104.9
+     - 98.4
+     - at most 220 at tt
+   * - Trim code found
+     - 16
+     - 16
+     - 16
+     - 16
+     - neither 0 nor 31
+
+These are from the whole-generator run (hvgen) without mismatch, so the
+comparator's trim lands on code 16 at every corner. The logic supply draws
+under 0.02 uA in regulation because the controller only holds its state.
+
+.. image:: hvgen_vout.png
+   :alt: VOUT at tt, ss_cold and ff_cold, the whole run and 3 us of the hold
+
+The plot is written by ``doc/plot_hvgen.py`` from the runs of ``.ci/run`` on
+commit c0ffd51.
 
 Blocks
 ------

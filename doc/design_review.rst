@@ -62,7 +62,9 @@ of ``signoff/lakhv.toml`` that now covers it, or says that it is still pending.
      - CI time
      - Budgets by count: 8 CPU minutes a whole-generator run, 15 CPU seconds a
        trim sample. A short divider bench carries the divider fault.
-     - CPU times in the README
+     - CPU times in the README. A whole-generator run takes 19 to 27
+       minutes, over the 8-minute budget (listed in ``signoff/pending``),
+       and the whole CI run took 27 minutes on eight cores.
    * - R8
      - The VOUT discharge switch holds 8 to 8.6 V from gate to drain, against
        a misstated 5.5 V gate limit.

@@ -16,7 +16,30 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-RESULTS
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit c0ffd51 (`build/signoff/lakhv/spec/table.md`). Every figure is from the schematic with estimated wire loads: no block is drawn yet, so nothing here is from an extracted layout, and the model is not built yet.
+
+| Row of the specification | Limit | Result | Where |
+|---|---|---|---|
+| Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all |
+| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.961 to 7.985 V | ss_cold to ss_hot |
+| Output ripple over the hold, peak to peak | at most 0.4 V | 0.186 to 0.237 V | worst ss_hot |
+| Highest output, first overshoot included | at most 8.6 V | 8.098 V | ff_cold |
+| Rise from release to within 2% of the mean | at most 40 us | 10.8 us | ss_hot |
+| Supply current in regulation | at most 220 uA | 95.6 uA | tt |
+| Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.16 mV | ss_cold, sample 11 |
+| Comparator offset before trim (printed) | | up to 6.66 mV | all |
+| Pump open loop under 10 uA (extracted) | at least 9.5 V | 10.32 V on the schematic | ss_hot |
+| Pump current into 8.0 V (stretch, extracted) | at least 25 uA | 32.0 uA on the schematic | ss_hot |
+| Bias start-up | at most 5 us | 0.06 us | ss_cold |
+| Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | |
+| Model against transistors | at most 1% | not built | |
+| OpenROAD flow of the controller | no violation, no negative slack | not built | |
+
+The device ratings of the voltage plan hold in every run: at most 4.18 V gate to source, 8.10 V gate to drain, 4.18 V across a native, 8.64 V above the substrate and 3.64 V across a MIM over the whole-generator runs, and 10.66 V above the substrate open loop at ss_hot. `doc/datasheet.rst` has the block figures and `doc/hvgen_vout.png` the output at three corners.
+
+![VOUT of the whole-generator run](doc/hvgen_vout.png)
+
+What is not met or not built yet stands in `signoff/pending`.
 
 ## Blocks
 
@@ -31,7 +54,7 @@ RESULTS
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine, once the tools below are installed:
+Two commands do all the set-up on a fresh machine that has the tools below; they install the Python packages themselves:
 
 ```
 make typ     # the whole generator at 3.3 V and 27 C: reset, calibration, 40 pF pumped to 8.0 V, 20 us hold
@@ -62,4 +85,4 @@ Two planted faults are run by `signoff run` on a copy of the project: a divider 
 
 ## CPU time
 
-CPUTIME
+One whole-generator run (hvgen, 72 us, about 900 transistors of which 740 are the controller's kit cells) took these times in the CI run above, each ngspice process on one core of an 8-core machine: 21.0 minutes at tt, 18.9 at ss_hot, 19.8 at ss_cold and 26.8 at ff_cold. That is well over the plan's 8 CPU minutes, and is listed in `signoff/pending`. One trim sample takes about 11 CPU seconds. `make test` took 1616 s of wall time (27 minutes) for the whole of CI, almost all of it the ff_cold whole-generator run.
