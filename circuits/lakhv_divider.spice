@@ -22,7 +22,7 @@ XCT5A CTM5 VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCT5B TAP CTM5 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 
 * C_bot, 32 stacks of 10 x 10, VSS on met3
-* 32 puts the trip near 7.92 V at mid trim with 50 fF of comparator input on TAP
+* 32 puts the trip near 8.0 V at trim code 9, with the comparator and wire (83 fF) on TAP
 XCB0A CBM0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCB0B TAP CBM0 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 XCB1A CBM1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
