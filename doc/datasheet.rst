@@ -127,8 +127,10 @@ Whole generator
      - neither 0 nor 31
 
 These are from the whole-generator run (hvgen) without mismatch, so the
-comparator's trim lands on code 16 at every corner. The logic supply draws
-under 0.02 uA in regulation because the controller only holds its state.
+comparator's trim lands on code 16 at every corner. The supply currents are
+averaged on waveforms resampled to a 5 ns grid, which misses the currents of
+sub-nanosecond edges, so the VDD figure may read low and the logic supply's
+(printed as 0.002 uA) is not given here. ``signoff/pending`` lists this.
 
 .. image:: hvgen_vout.png
    :alt: VOUT at tt, ss_cold and ff_cold, the whole run and 3 us of the hold

@@ -6,6 +6,8 @@ specification and the plan. The first review (R1 to R10) changed the plan; the
 second (S1 and S2) was taken into the first cut of the blocks. Each finding
 below was a failing case worked by hand. The last column names the bench or row
 of ``signoff/lakhv.toml`` that now covers it, or says that it is still pending.
+The figures quoted for S1 and S2 are from the schematic, in ``signoff sim`` runs
+of pump_open at ss_hot and of divider_skew.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing Lakhv, with its cause and the fix. The bench
-that showed it is named so that it can be repeated.
+that showed it is named so that it can be repeated. Every figure here is from
+the schematic with estimated wire loads, in runs of ``signoff sim`` on the
+block benches named.
 
 Clock driver and pump
 ---------------------

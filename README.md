@@ -25,7 +25,7 @@ The figures below come from the whole sign-off run of `.ci/run` in a fresh clone
 | Output ripple over the hold, peak to peak | at most 0.4 V | 0.186 to 0.237 V | worst ss_hot |
 | Highest output, first overshoot included | at most 8.6 V | 8.098 V | ff_cold |
 | Rise from release to within 2% of the mean | at most 40 us | 10.8 us | ss_hot |
-| Supply current in regulation | at most 220 uA | 95.6 uA | tt |
+| Supply current in regulation | at most 220 uA | 95.6 uA (may read low, see `signoff/pending`) | tt |
 | Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.16 mV | ss_cold, sample 11 |
 | Comparator offset before trim (printed) | | up to 6.66 mV | all |
 | Pump open loop under 10 uA (extracted) | at least 9.5 V | 10.32 V on the schematic | ss_hot |
