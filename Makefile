@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build python typ corners mc test unit signoff layout model clean
+.PHONY: all build python typ corners mc crossings test unit signoff layout model clean
 
 all: build
 
@@ -21,10 +21,13 @@ all: build
 python:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
 
-build: python build/ctrl/lakhv_ctrl.spice $(STRESS_BENCHES:%=build/stress/%.inc)
+CTRL := build/ctrl/lakhv_ctrl.spice build/ctrl/lakhv_ctrl_cosim.spice build/ctrl/lakhv_ctrl_cosim.vvp
 
-build/ctrl/lakhv_ctrl.spice: rtl/lakhv_ctrl.sv rtl/netlist.py
-	$(PYTHON) rtl/netlist.py --output $@
+build: python $(CTRL) $(STRESS_BENCHES:%=build/stress/%.inc) build/layout/lakhv_pump.gds
+
+# transistor netlist and its co-simulated twin, from one synthesis
+$(CTRL) &: rtl/lakhv_ctrl.sv rtl/netlist.py
+	$(PYTHON) rtl/netlist.py --output build/ctrl/lakhv_ctrl.spice
 
 # the controller is 1.8 V logic, left out of the 5 V ratings
 build/stress/%.inc: benches/%.sp benches/stress.py $(BLOCKS)
@@ -43,13 +46,30 @@ mc: build
 unit: python
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations and the capm.10 check run even when one of them fails.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(PYTHON) layout/capm10.py build/layout/lakhv_pump.gds || status=1; \
+	$(SIGNOFF) run signoff/lakhv_pump.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: build unit signoff
 
-layout:
-	@echo "make layout: the pump layout is not built yet (listed in signoff/pending)"; exit 1
+# the pump drawn, its capm.10 check from the kit's full deck, then its own sign-off
+layout: build/layout/lakhv_pump.gds
+	$(PYTHON) layout/capm10.py build/layout/lakhv_pump.gds
+	$(SIGNOFF) run signoff/lakhv_pump.toml
+
+build/layout/lakhv_pump.gds: layout/lakhv_pump.py
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/lakhv_pump.py
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSS_BENCHES := clkdrv pump_load divider comp_delay bias_start
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_3v6
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_cold --at vdd=2.7 --at temp=125 --out build/crossings/ff_hot_2v7
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_rc_low,ff_rc_high --out build/crossings/passives
 
 model:
 	@echo "make model: the model is not built yet (listed in signoff/pending)"; exit 1

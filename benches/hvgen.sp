@@ -20,7 +20,7 @@ Vrstn RSTNS 0 pwl(0 0 {tramp} 0 {tramp+1n} {vddl})
 Rrstn RSTNS RSTN 100
 
 * ratio trim chosen at typical
-.param rtrim0=1 rtrim1=0 rtrim2=0 rtrim3=1
+.param rtrim0=0 rtrim1=1 rtrim2=0 rtrim3=1
 Vrt0 RTRIM0 0 {rtrim0*vdd}
 Vrt1 RTRIM1 0 {rtrim1*vdd}
 Vrt2 RTRIM2 0 {rtrim2*vdd}
@@ -45,16 +45,18 @@ Cready READY 0 20f
 .control
 set num_threads=1
 run
-rusage totcputime
+
+* supply currents on the simulator's own time points, since a resampled grid loses the edges
+set wr_singlescale
+set wr_vecnames
+wrdata hvgen_supply.txt v(VDDL) v(xdut.pen) i(Vvdd) i(Vvddl)
 .endc
 
 .include $ROOT/build/stress/hvgen.inc
 
 .control
-linearize v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) i(Vvdd) i(Vvddl)
-set wr_singlescale
-set wr_vecnames
-wrdata hvgen.txt v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) i(Vvdd) i(Vvddl)
+linearize v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
+wrdata hvgen.txt v(VOUT) v(VDDL) v(READY) v(xdut.pen) v(xdut.cal) v(xdut.rst) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .endc
 
 .end

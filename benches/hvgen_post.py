@@ -1,11 +1,23 @@
 #!/usr/bin/env python3
-"""Figures of the whole-generator run, from the waveforms that hvgen.sp writes."""
+"""Whole-generator bench: runs hvgen.sp with the controller for its corner and prints the figures."""
 
+import argparse
 import os
 import pathlib
+import re
+import resource
+import subprocess
 import sys
 
 import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "hvgen.sp"
+COSIM_CONTROLLER = ROOT / "build" / "ctrl" / "lakhv_ctrl_cosim.spice"
+
+# The typical run keeps the controller's kit transistors. Elsewhere its gates run in Icarus,
+# which halves the run; --at ctrl_cosim=1 or 0 forces either at any corner.
+TRANSISTOR_CORNERS = {"tt"}
 
 TARGET = 8.0
 HOLD_START = 40e-6
@@ -16,14 +28,25 @@ PRE_RELEASE_MAX = 0.2  # the pump stayed off: VOUT held near 0 V by the discharg
 
 COLUMNS = ("time", "v(vout)", "v(vddl)", "v(ready)", "v(xdut.pen)", "v(xdut.cal)",
            "v(xdut.rst)", "v(xdut.trim0)", "v(xdut.trim1)", "v(xdut.trim2)",
-           "v(xdut.trim3)", "v(xdut.trim4)", "i(vvdd)", "i(vvddl)")
+           "v(xdut.trim3)", "v(xdut.trim4)")
+SUPPLY_COLUMNS = ("time", "v(vddl)", "v(xdut.pen)", "i(vvdd)", "i(vvddl)")
+
+# ngspice lines that void a run
+FAILURES = re.compile(r"\berror\b|failed!|timestep too small|aborted", re.IGNORECASE)
+STRESS_FIGURE = re.compile(r"^(stress_\w+) = (\S+)$")
 
 
 class WaveformError(Exception):
     pass
 
 
-def read_waveforms(path):
+class RunError(Exception):
+    pass
+
+
+# Waveforms and figures
+
+def read_waveforms(path, columns=COLUMNS):
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no waveform file")
@@ -31,7 +54,7 @@ def read_waveforms(path):
     if not lines:
         raise WaveformError(f"{path}: empty")
     names = [n.lower() for n in lines[0].split()]
-    missing = [c for c in COLUMNS if c not in names]
+    missing = [c for c in columns if c not in names]
     if missing:
         raise WaveformError(f"{path}: columns missing: {', '.join(missing)}")
     try:
@@ -44,7 +67,7 @@ def read_waveforms(path):
         raise WaveformError(f"{path}: values that are not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveformError(f"{path}: time does not increase")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    return {name: data[:, names.index(name)] for name in columns}
 
 
 def first_rise(time, signal, threshold):
@@ -60,24 +83,41 @@ def first_rise(time, signal, threshold):
     return float(t0 + (t1 - t0) * (threshold - s0) / (s1 - s0))
 
 
+def release_time(waves):
+    """PEN rising through half the logic supply."""
+    half = 0.5 * float(np.max(waves["v(vddl)"]))
+    release = first_rise(waves["time"], waves["v(xdut.pen)"], half)
+    if release is None:
+        raise WaveformError("the pump was never released (PEN stayed low)")
+    return release
+
+
+def hold_window(time, release):
+    start, end = release + HOLD_START, release + HOLD_END
+    if time[-1] < end - 1e-9:
+        raise WaveformError(f"the run ends at {time[-1] * 1e6:.2f} us, before the hold ends "
+                            f"at {end * 1e6:.2f} us")
+    return start, end
+
+
 def average(time, signal, start, end):
-    keep = (time >= start) & (time <= end)
-    if np.count_nonzero(keep) < 2:
-        raise WaveformError(f"no samples between {start} and {end}")
-    return np.trapezoid(signal[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    """Mean over [start, end] on the given points, the ends interpolated."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise WaveformError(f"window {start} to {end} is outside the waveform")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    s = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                        [np.interp(end, time, signal)]))
+    return float(np.trapezoid(s, t) / (end - start))
 
 
-def figures(waves):
+def figures(waves, release=None):
     time = waves["time"]
     vout = waves["v(vout)"]
     half = 0.5 * float(np.max(waves["v(vddl)"]))
-    release = first_rise(time, waves["v(xdut.pen)"], half)
     if release is None:
-        raise WaveformError("the pump was never released (PEN stayed low)")
-    hold_start, hold_end = release + HOLD_START, release + HOLD_END
-    if time[-1] < hold_end - 1e-9:
-        raise WaveformError(f"the run ends at {time[-1] * 1e6:.2f} us, before the hold ends "
-                            f"at {hold_end * 1e6:.2f} us")
+        release = release_time(waves)
+    hold_start, hold_end = hold_window(time, release)
     hold = (time >= hold_start) & (time <= hold_end)
     after = time >= release
 
@@ -88,9 +128,6 @@ def figures(waves):
     result["vout_pre_max"] = float(np.max(vout[~after]))
     crossing = first_rise(time[after], vout[after], 0.98 * result["vout_mean"])
     result["rise_us"] = None if crossing is None else (crossing - release) * 1e6
-    # supply currents flow out of the sources' positive ends
-    result["idd_ua"] = -average(time, waves["i(vvdd)"], hold_start, hold_end) * 1e6
-    result["iddl_ua"] = -average(time, waves["i(vvddl)"], hold_start, hold_end) * 1e6
 
     index = min(np.searchsorted(time, release), time.size - 1)
     bits = [waves[f"v(xdut.trim{b})"][index] > half for b in range(5)]
@@ -104,12 +141,133 @@ def figures(waves):
     return result
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+def supply_figures(supply):
+    """Mean supply currents over the hold, on the simulator's own time points."""
+    time = supply["time"]
+    release = release_time(supply)
+    start, end = hold_window(time, release)
+    # currents flow out of the sources' positive ends
+    return release, {
+        "idd_ua": -average(time, supply["i(vvdd)"], start, end) * 1e6,
+        "iddl_ua": -average(time, supply["i(vvddl)"], start, end) * 1e6,
+    }
+
+
+def folder_figures(folder):
+    folder = pathlib.Path(folder)
+    release, currents = supply_figures(read_waveforms(folder / "hvgen_supply.txt", SUPPLY_COLUMNS))
+    result = figures(read_waveforms(folder / "hvgen.txt"), release)
+    result.update(currents)
+    return result
+
+
+# The run
+
+def use_cosim(corner, forced):
+    if forced is None or forced == "":
+        return corner not in TRANSISTOR_CORNERS
     try:
-        result = figures(read_waveforms(folder / "hvgen.txt"))
-    except WaveformError as error:
+        return float(forced) != 0
+    except ValueError:
+        raise RunError(f"ctrl_cosim = {forced!r} is not a number") from None
+
+
+def compose_deck(deck_text, root, header, netlist, controller=None):
+    """The run's deck: kit header, the co-simulated controller if any, the cells, then hvgen.sp."""
+    lines = deck_text.splitlines()
+    if not lines or not any(line.strip().lower() == ".end" for line in lines):
+        raise RunError("hvgen.sp has no .end line")
+    end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
+
+    # included files are read now, as signoff copies a deck's files when the run starts
+    body = []
+    for line in lines[1:end]:
+        tokens = line.split()
+        if len(tokens) == 2 and tokens[0].lower() == ".include" and tokens[1].startswith("$ROOT/"):
+            path = pathlib.Path(root) / tokens[1][len("$ROOT/"):]
+            if not path.is_file():
+                raise RunError(f"hvgen.sp includes {path}, which is missing")
+            body.extend(path.read_text().splitlines())
+        else:
+            body.append(line.replace("$ROOT", str(root)))
+
+    # the first definition of a subcircuit wins in ngspice, so the co-simulated one goes ahead
+    head = [lines[0], f".include {header}"]
+    if controller is not None:
+        head.append(f".include {controller}")
+    head.append(f".include {netlist}")
+
+    # the corner's and --at parameters again after the deck's own, as in a deck bench
+    params = [line for line in pathlib.Path(header).read_text().splitlines()
+              if line.lower().startswith(".param")]
+    return "\n".join(head + body + params + [".end", ""])
+
+
+def check_log(text, cosim):
+    for line in text.splitlines():
+        if FAILURES.search(line):
+            raise RunError(f"ngspice: {line.strip()}")
+    redefined = "redefinition of .subckt lakhv_ctrl" in text.lower()
+    if cosim and not redefined:
+        raise RunError("the co-simulated controller did not replace the transistor one")
+    if not cosim and redefined:
+        raise RunError("lakhv_ctrl was defined twice in a transistor run")
+    stress = {}
+    for line in text.splitlines():
+        match = STRESS_FIGURE.match(line.strip())
+        if match:
+            try:
+                stress[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"ngspice: unreadable figure in {line.strip()!r}") from None
+    if not stress:
+        raise RunError("ngspice printed no stress figures")
+    return stress
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set")
+    return value
+
+
+def run_bench():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    cosim = use_cosim(environment("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_CTRL_COSIM"))
+    if cosim and not COSIM_CONTROLLER.is_file():
+        raise RunError(f"{COSIM_CONTROLLER} is missing; run make build")
+
+    deck = folder / "run.sp"
+    deck.write_text(compose_deck(DECK.read_text(), ROOT, header, netlist,
+                                 COSIM_CONTROLLER if cosim else None))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise RunError(f"ngspice exited with {status}, see {folder / 'run.log'}")
+
+    result = check_log(text, cosim)
+    result.update(folder_figures(folder))
+    result["ctrl_cosim"] = int(cosim)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    result["cpu_min"] = cpu / 60
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--figures", metavar="FOLDER",
+                        help="print the figures of a finished run's waveforms, without simulating")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        result = folder_figures(args.figures) if args.figures else run_bench()
+    except (WaveformError, RunError, OSError) as error:
         print(f"hvgen_post.py: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

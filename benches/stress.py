@@ -26,7 +26,12 @@ FIGURES = (
     ("stress_substrate", "largest n+ diffusion or n-well voltage above the substrate"),
     ("stress_mim", "largest voltage across a MIM capacitor"),
     ("stress_lv", "largest terminal-pair voltage of a 1.8 V device"),
+    ("stress_pwell_fwd", "largest forward bias of a PMOS p+ diffusion over its own n-well"),
 )
+
+# The analog blocks may hold no 1.8 V device at all (the controller's cells are left out and
+# rated by their library). Its figure is then 0 V rather than missing, so a row can hold it.
+ZERO_WHEN_ABSENT = ("stress_lv",)
 
 GROUND_NETS = {"0", "gnd", "vss!"}
 
@@ -181,6 +186,12 @@ def measures(devices):
                 expression = difference(a, b)
                 if expression:
                     terms.append((figure, f"abs({expression})"))
+            # signed: positive is a forward-biased junction, the emitter of a vertical PNP
+            if device.startswith("pfet"):
+                for net in (drain, source):
+                    expression = difference(net, body)
+                    if expression:
+                        terms.append(("stress_pwell_fwd", expression))
             # n-type diffusion sits in the substrate; a PMOS's n-well is its body
             wells = [body] if device.startswith("pfet") else [drain, source]
             for net in wells:
@@ -215,10 +226,14 @@ def include_text(deck_name, terms):
     for figure, _ in FIGURES:
         figure_terms = [e for f, e in terms if f == figure]
         if not figure_terms:
+            if figure in ZERO_WHEN_ABSENT:
+                figures_used.append(figure)
+                lines.append(f"let {figure} = 0")
             continue
         figures_used.append(figure)
-        lines.append(f"let {figure} = 0")
-        for expression in figure_terms:
+        # start from the first term, since a signed figure may stay below zero
+        lines.append(f"let {figure} = vecmax({figure_terms[0]})")
+        for expression in figure_terms[1:]:
             lines.append(f"let stress_term = vecmax({expression})")
             lines.append(f"if stress_term > {figure}")
             lines.append(f"  let {figure} = stress_term")

@@ -31,10 +31,12 @@ Xqb r q qb vhi vss lakhv_clkdrv_nand2
 
 * VDDL to VDD level shifter
 * The inputs only reach 1.6 V at ss_cold, so the 6/0.5 pull-downs are sized to beat the
-* 1/1 cross-coupled loads by several times there. The input inverter is minimum 1.8 V logic.
+* 1/1 cross-coupled loads by several times there.
+* The input inverter is 5 V too, because the logic's edges overshoot VDDL, which is already at
+* the 1.95 V rating of a 1.8 V gate at ff_cold. 2/0.5 drives the 6 um gate of XNB from 1.6 V.
 .subckt lakhv_clkdrv_shift in out vdd vddl vss
-XPI inb in vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNI inb in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPI inb in vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XNI inb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XNA hb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
 XNB h inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
 XPA hb h vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -2,9 +2,13 @@
 
 * VDDL to VDD level shifter, OUT follows IN and OUTB is its complement
 * The inputs reach only 1.6 V at ss_cold, so the pull-downs are wide against long cross-coupled loads.
+* The input inverter is 5 V too. Its input comes from the controller, whose edges overshoot VDDL
+* by about 20 mV, and at ff_cold VDDL is already at the 1.95 V rating of a 1.8 V gate.
 .subckt lakhv_comp_shift IN OUT OUTB VDD VDDL VSS
-XPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its PMOS is 6 um because it has only VDDL less a 5 V threshold of drive at ss and -40 C. At 1.5 um, CAL took
+* hundreds of ns to reach the 3.6 V side there, so the first decisions after calibration were lost.
+XPI INB IN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
+XNI INB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XNA OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XNB OUT INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XPA OUTB OUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2.04 ps=2.04
@@ -21,13 +25,11 @@ XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps
 XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 .ends lakhv_comp_inv
 
-* 5 V NOR, series pull-ups doubled
-.subckt lakhv_comp_nor A B OUT VDD VSS
-XPA MID A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XPB OUT B MID VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XNA OUT A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
-XNB OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
-.ends lakhv_comp_nor
+* 5 V keeper inverter of the hold latch, weak so that a set or clear pull-down overturns it
+.subckt lakhv_comp_keep IN OUT VDD VSS
+XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2.04 ps=2.04
+XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2.04 ps=2.04
+.ends lakhv_comp_keep
 
 * Bias and trim reference
 * NB carries n Vt ln(8) / RB, about 1.8 uA at tt, so the pair's gm tracks 1 / RB.
@@ -145,9 +147,10 @@ Cw_s2 S2 VSS 5f
 XBIAS VREF NB ND VDD VSS lakhv_comp_bias
 
 * input select, INP on VREF while CAL is 1 and on TAP otherwise
-* small, so that little charge reaches TAP when the switch changes
-XSREF VREF CALH INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XSTAP TAP CALB INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* Minimum width, because every n+ junction on INP and TAP leaks into the held divider
+* (about 9 pA each at ff and 125 C). The two switches share the INP diffusion, hence XSREF's ad=0.
+XSREF VREF CALH INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0 as=0.25 pd=0 ps=2.04
+XSTAP TAP CALB INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 
 XPRE INP VREF NB ND T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B E1 E2 VDD VSS lakhv_comp_preamp
 
@@ -173,19 +176,25 @@ XMR4 X2 EVAL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 * hold the decision through the reset half
 * Equal inverters load OUT1 and OUT2. A latch gate straight on them would load them by its
 * own state and give the comparator about 2 mV of hysteresis.
+* The latch has no series pull-ups, because their middle node floats and gets kicked up to
+* 0.38 V above VDD (ff_cold), which forward-biases its p+ junctions. Keepers and pull-downs instead.
 XIO1 OUT1 SET VDD VSS lakhv_comp_inv
 XIO2 OUT2 CLR VDD VSS lakhv_comp_inv
-XNQ CLR QB Q VDD VSS lakhv_comp_nor
-XNQB SET Q QB VDD VSS lakhv_comp_nor
+XKQ QB Q VDD VSS lakhv_comp_keep
+XKQB Q QB VDD VSS lakhv_comp_keep
+XMSET QB SET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2
+XMCLR Q CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2
 
-* outputs, EN on VDD, CMP through a 5 V inverter on VDDL and a 1.8 V buffer
+* outputs, EN on VDD, CMP through two 5 V inverters on VDDL
+* A 3.6 V edge of ABOVE kicks CMPB about 0.25 V past the VDDL rails, so no 1.8 V gate sits on it.
 XIEN1 Q ENB VDD VSS lakhv_comp_inv
 XIEN2 ENB ABOVE VDD VSS lakhv_comp_inv
 XIEN3 ABOVE EN VDD VSS lakhv_comp_inv
 XMDP CMPB ABOVE VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMDN CMPB ABOVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMCP CMP CMPB VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN CMP CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* CMP drives the controller and its wire, from 1.6 V at ss_cold
+XMCP CMP CMPB VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMCN CMP CMPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * calibration select and trim bits
 XSCAL CAL CALH CALB VDD VDDL VSS lakhv_comp_shift

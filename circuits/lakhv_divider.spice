@@ -22,7 +22,8 @@ XCT5A CTM5 VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCT5B TAP CTM5 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 
 * C_bot, 32 stacks of 10 x 10, VSS on met3
-* 32 puts the trip near 8.0 V at trim code 9, with the comparator and wire (83 fF) on TAP
+* 32 puts the trip near 7.99 V at trim code 10, with the comparator and its wire on TAP.
+* The regulated mean sits a few mV below that trip, near 8.0 V at tt.
 XCB0A CBM0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCB0B TAP CBM0 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 XCB1A CBM1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -146,9 +147,9 @@ XMDP RSTHB RSTH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.5 as=0.5 
 * w=1 empties 40 pF from VDD in well under a microsecond
 XMD VOUT RSTH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* RST complement on VDDL
-XMIN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMIP RSTB RST VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* RST complement on VDDL, 5 V devices because RST overshoots VDDL at its edges
+XMIN RSTB RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+XMIP RSTB RST VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=1.0 as=1.0 pd=4.56 ps=4.56
 
 * Level shifter to VDD
 * Wide NMOS against long, narrow PMOS, so that 1.6 V on the NMOS gates overturns the latch

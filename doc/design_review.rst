@@ -105,3 +105,82 @@ of pump_open at ss_hot and of divider_skew.
      - C_bot and its trim units are built from the same two-layer stack as
        C_top, so the ratio does not depend on either dielectric alone.
      - divider_skew (the two types skewed by 10% in opposite directions)
+
+Review of the first cut
+-----------------------
+
+A third review read the specification, the plan and the landed first cut, and
+hunted faults between the parts. It reran CI and ran single block benches, so
+its cases are simulated rather than worked by hand. Figures in the fix column
+are from ``signoff sim`` runs of the bench named, on the schematic unless they
+say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - hvgen averaged i(Vvdd) and i(Vvddl) on waveforms resampled to 5 ns, which
+       lost the edge currents (95.6 uA and 0.002 uA printed against 110.1 uA
+       and 1.51 uA from a .meas avg).
+     - supply-current row on a flawed figure
+     - The currents are averaged over the hold on the simulator's own time
+       points (108.7 to 109.1 uA and 0.33 to 1.50 uA at tt).
+     - hvgen ``idd_ua`` and ``iddl_ua``, row ``supply_current``
+   * - F2
+     - A 1.8 V device saw 2.19 V at ff_cold. The 3.6 V edge of ABOVE kicked the
+       CMP buffer's input below ground, and every switching VDDL node
+       overshoots the 1.95 V supply of ff_cold by 10 to 25 mV.
+     - 1.8 V rating
+     - Every device of ours on VDDL is a 5 V device. No 1.8 V device is left in
+       the analog blocks, so ``stress_lv`` reads 0 V there. The controller's
+       kit cells are not part of the figure.
+     - row ``hvgen_lv`` (1.95 V) at every corner
+   * - F3
+     - One whole-generator run cost 19 to 27 CPU minutes, so CI could not end
+       within 120 minutes on two cores.
+     - CI may not land
+     - The typical run keeps the controller's transistors. The other corners
+       co-simulate the same synthesised netlist in Icarus through d_cosim.
+     - CPU figures of hvgen (``cpu_min``) and of the whole CI in the README
+   * - F4
+     - XS5's p+ source conducted into its n-well at every transfer, 6.6 uA of
+       33 uA at ss_hot, which in silicon feeds the substrate PNP.
+     - drive lower in silicon than simulated
+     - XS5's well is switched to the higher of n4 and n5, XMO's well holds the
+       peak of n5 on a MIM, and each switch gate is bootstrapped to the next
+       stage node. The body current is under 1 nA, and every p+ junction stays
+       under 0.27 V while VOUT is held at 8.0 V. During start-up, while the
+       stage nodes are out of order, they reach 1.1 V for a few ns, so the
+       whole-run rows are unmet after three attempts (``doc/failures.rst``).
+     - rows ``pump_load_pwell_fwd`` and ``hvgen_pwell_fwd`` (0.3 V), listed
+       in ``signoff/pending``
+   * - F5
+     - capm.10 (no nwell, diff, tap or poly under capm) is in the kit's full
+       KLayout deck but not in the deck signoff runs, nor in Magic's rules.
+     - foundry rule unchecked
+     - The drawn pump keeps every device, well, tap and poly shape outside all
+       MIM footprints. ``make layout`` and CI run the kit's own capm.10 rules on
+       the pump's GDS (``layout/capm10.py``), which must report no marker.
+     - ``layout/capm10.py`` in ``make signoff``; a ``tool:`` row in
+       ``signoff/pending``
+   * - F6
+     - With the comparator on TAP at ff, 2.7 V, 125 C, TAP drifted 208 mV/ms
+       at VOUT, mostly through the comparator's input switches.
+     - hold error at the hot crossing
+     - Minimum input switches sharing one diffusion. The drift is 112 mV/ms
+       and the hold error -5.4 mV there, and 69.5 mV/ms at ss_hot.
+     - divider bench (comparator on TAP) ``divider_hold`` at every corner,
+       ``drift_mv_per_ms``, and the crossing in ``doc/crossings.rst``
+   * - F7
+     - The trip point with the comparator on TAP lay below 1.2 V over the
+       divider-only ratio, so a model built on that ratio would miss.
+     - model agreement at risk
+     - The divider bench reads ``trip_vout`` from CMP on a slow ramp, and the
+       ratio trim was re-centred on the typical mean.
+     - divider ``trip_vout``; hvgen ``vout_mean`` at tt

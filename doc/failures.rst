@@ -3,8 +3,8 @@ Design failures
 
 Each failure met while designing Lakhv, with its cause and the fix. The bench
 that showed it is named so that it can be repeated. Every figure here is from
-the schematic with estimated wire loads, in runs of ``signoff sim`` on the
-block benches named.
+runs of ``signoff sim`` on the block benches named, on the schematic unless it
+says extracted.
 
 Clock driver and pump
 ---------------------
@@ -54,6 +54,49 @@ Backflow at the end of every burst (hvgen, tt)
    PHI2 high and PHI1 low, the state that ends a running cycle, so the pump
    sees no edge while idle.
 
+Stage-5 PMOS conducting through its well (pump_load, ss_hot)
+   With XS5's n-well on n5, n4 started every transfer about 1.3 V above the
+   well, and 6.6 uA of the 33.1 uA delivered into 8.0 V flowed from the p+
+   source into the well (a 0 V source in the body lead). In silicon that
+   junction is the emitter of a substrate PNP, so the current would not reach
+   VOUT. We made three attempts, each a pump_load run at ss_hot with the
+   forward bias of every pump PMOS printed.
+
+   1. A cross-coupled pair switching each of the wells of XS5 and XMO to the
+      higher end. The body current fell to under 1 nA, but the pairs hand over
+      only once the two ends differ by a threshold, so the forward bias
+      stayed at 0.46 V (XS5) and 0.53 V (XMO). The stage inverters' PMOS
+      drains also rose 0.7 V above their wells in regulation, because the
+      0.5 ns falling phase edge left each switch gate behind.
+   2. A 50 fF MIM from each switch gate g<k> to n<k+1>, so that the gate
+      falls with its inverter's rails, 4/0.5 well switches and a 200 fF MIM
+      holding XMO's well. In regulation the inverters stayed under 0.25 V
+      and XS5 under 0.26 V, at 7% less drive (128 fF caps cost 15%). XMO's
+      well, still switched back to VOUT on every cycle, let n5 rise 0.5 V
+      above it.
+   3. XMO's well holds the peak of n5 on the MIM, with one switch that only
+      acts while VOUT is far below n5 (as built). Switched wells on the
+      inverter PMOS between their two rails were tried as well and moved the
+      start-up peak to the new switches, so they were left out.
+
+   As built, every p+ junction of the pump stays under 0.27 V while VOUT is
+   held at 8.0 V, at ss_hot, ss_cold and ff_cold. During the start-up, while
+   the stage nodes are still out of order (n<k-1> above n<k+1> for a few
+   cycles), inverter outputs and n5 rise up to 1.1 V above their wells for a
+   few nanoseconds, so the whole-run rows stay unmet and are listed in
+   ``signoff/pending`` with that figure.
+
+Extracted open loop 9.77 V (pump_open, ss_hot, extracted)
+   The bootstrap capacitors cost about 0.3 V of open loop and the drawn pump
+   another 0.27 V, which left 0.27 V above the 9.5 V row and below the 9.8 V
+   budget. The flying capacitors grew from 86 to 94 um a side, which gives
+   9.97 V extracted with the top node at 10.39 V.
+
+Contact pitch in the first drawing (drc)
+   The mcon rows were drawn at the licon pitch of 0.34 um, under the 0.19 um
+   mcon spacing, which gave 552 KLayout and 1104 Magic markers. Both contact
+   rows are drawn at a 0.36 um pitch.
+
 Comparator
 ----------
 
@@ -97,6 +140,20 @@ Trim bench at 20 CPU seconds a sample
    The plan allows 15. Default tolerances, one neighbouring code for the LSB
    and 0.1 mV resolution bring it to about 11 s.
 
+1.8 V buffer at 2.2 V (hvgen, ff_cold)
+   The 3.6 V edge of ABOVE coupled into the lightly loaded CMPB node and
+   pulled it to -0.26 V, which put 2.19 to 2.21 V across the 1.8 V CMP
+   buffer. With that mended, every switching node on VDDL still overshoots
+   VDDL by 10 to 25 mV at its edges, and at ff_cold VDDL is already 1.95 V.
+   Every device of ours on VDDL (the level shifters' input inverters, the CMP
+   buffer and the divider's RST inverter) is now a 5 V device. Delays still
+   pass at ss_cold, where VDDL is 1.6 V.
+
+Hold latch node 0.38 V over VDD (hvgen, ff_cold)
+   The node between the NOR latch's series pull-ups floated above VDD while
+   both inputs were high, forward-biasing its p+ junctions. The latch is now
+   a pair of weak cross-coupled keepers with NMOS set and clear pull-downs.
+
 Divider
 -------
 
@@ -110,6 +167,22 @@ Reset injection against leakage (divider, ff at 125 C)
    the injected charge. The reset switch is L = 2 with a half-area dummy
    driven after it turns off. Injection went from -3 mV to +0.4 mV and the
    worst hold error from -9.2 mV to -3.7 mV.
+
+TAP drift with the comparator on TAP (divider, ff, 2.7 V, 125 C)
+   With the comparator's own input on TAP in place of an ideal 83 fF, 112 pA
+   left TAP: 66 pA through the input switches' junctions (w = 2), 22 pA through
+   the reset switch, 16 pA from the floating trim plates and 9 pA from the
+   dummy. Minimum input switches that share the INP diffusion cut the
+   comparator's part to 22 pA. The drift fell from -208 to -112 mV/ms at VOUT
+   and the hold error from -10.5 to -5.4 mV. Two L = 2 reset switches in
+   series were tried and taken out, because they halved the channel leakage
+   but doubled the injected charge.
+
+Trip point 40 mV low with the comparator on TAP (divider, tt)
+   The comparator loads TAP less than the ideal 83 fF of the first bench, so
+   the ratio rose and code 9 tripped at 7.967 V. The ratio trim is now code
+   11, which puts the typical mean at 7.998 V (hvgen, tt, before the pump's
+   flying capacitors grew to 94 um).
 
 Controller
 ----------

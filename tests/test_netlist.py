@@ -113,3 +113,90 @@ def test_device_count():
              ".subckt cell_b A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
     text = "X1 a b VPWR VGND cell_a\nX2 b c VPWR VGND cell_a\nX3 c d VPWR VGND cell_b\n"
     assert netlist.device_count(text, cells) == 5
+
+
+# Co-simulated twin
+
+def flop_design():
+    """Every output a dfrtp_1 fed from CMP, as the real controller's outputs are flops."""
+    design = small_design()
+    module = design["modules"]["lakhv_ctrl"]
+    cells = {"invert": module["cells"]["invert"]}
+    outputs = [5, 6, 7, 8, 9, 10, 11, 12, 13]
+    for bit in outputs:
+        cells[f"flop{bit:02d}"] = {
+            "type": "sky130_fd_sc_hd__dfrtp_1",
+            "port_directions": {"Q": "output", "RESET_B": "input", "D": "input", "CLK": "input"},
+            "connections": {"Q": [bit], "RESET_B": [3], "D": [14], "CLK": [2]},
+        }
+    module["cells"] = cells
+    return design
+
+
+PIN_CAPS = {"sky130_fd_sc_hd__inv_1": {"A": 0.0023},
+            "sky130_fd_sc_hd__dfrtp_1": {"CLK": 0.0018, "D": 0.0019, "RESET_B": 0.0035}}
+
+
+def test_cosim_netlist():
+    text = netlist.write_cosim_netlist(flop_design(), KIT_PINS, "/kit/cells.spice",
+                                       "/build/ctrl.vvp", PIN_CAPS)
+    lines = text.splitlines()
+    assert ".subckt lakhv_ctrl CLK RSTN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY VPWR VGND" in lines
+    assert "Ain [CLK RSTN CMP] [CLK_d RSTN_d CMP_d] lakhv_ctrl_cosim_in" in lines
+    outputs = "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY".split()
+    digital = " ".join(f"{name}_d" for name in outputs)
+    assert f"Agates [CLK_d RSTN_d CMP_d] [{digital}] lakhv_ctrl_cosim" in lines
+    # every output through the flops' own output stage, in the kit's pin order
+    stages = instances(text)["sky130_fd_sc_hd__inv_1"]
+    assert ["TRIM0_b", "VGND", "VGND", "VPWR", "VPWR", "TRIM0"] in stages
+    assert len(stages) == 9
+    # CLK loads nine flop clocks, CMP one inverter, RSTN nine resets
+    assert "Cpin_CLK CLK VGND 16.2f" in lines
+    assert "Cpin_CMP CMP VGND 2.3f" in lines
+    assert "Cpin_RSTN RSTN VGND 31.5f" in lines
+    assert any('sim_args=["/build/ctrl.vvp"]' in line for line in lines)
+    # the bridge inverts, since the output stage inverts again
+    assert any(line.startswith(".model lakhv_ctrl_cosim_out dac_bridge out_low={vddl} out_high=0")
+               for line in lines)
+    assert not any(line.startswith("X1 ") for line in lines)
+
+
+def test_cosim_needs_flop_outputs():
+    with pytest.raises(netlist.NetlistError, match="not by a flop"):
+        netlist.write_cosim_netlist(small_design(), KIT_PINS, "/kit/cells.spice", "/v", PIN_CAPS)
+
+
+def test_cosim_needs_pin_caps():
+    caps = {"sky130_fd_sc_hd__dfrtp_1": PIN_CAPS["sky130_fd_sc_hd__dfrtp_1"]}
+    with pytest.raises(netlist.NetlistError, match="Liberty"):
+        netlist.write_cosim_netlist(flop_design(), KIT_PINS, "/kit/cells.spice", "/v", caps)
+
+
+def test_verilog_vectors_and_cells():
+    text = netlist.write_verilog(flop_design(), KIT_PINS)
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines[0] == "`timescale 1ns / 1ps"
+    assert "input  wire [2:0] inputs," in lines
+    assert "output wire [8:0] outputs" in lines
+    # d_cosim's first node is the top bit, as in the bridges' lists
+    assert "assign {CLK, RSTN, CMP} = inputs;" in lines
+    assert "assign outputs = {TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, CAL, RST, PEN, READY};" in lines
+    assert "sky130_fd_sc_hd__inv_1 g10 (.A(CMP), .Y(n14));" in lines
+    assert "sky130_fd_sc_hd__dfrtp_1 g1 (.CLK(CLK), .D(n14), .RESET_B(RSTN), .Q(TRIM0));" in lines
+    ties = netlist.write_verilog(small_design(), KIT_PINS)
+    # an unused tie output is left open
+    assert "sky130_fd_sc_hd__conb_1 g6 (.HI(TRIM4), .LO());" in [line.strip() for line in ties.splitlines()]
+
+
+def test_liberty_pin_caps():
+    text = "\n".join([
+        'library ("case") {', '  cell ("sky130_fd_sc_hd__inv_1") {', '    pg_pin ("VPWR") {', "    }",
+        '    pin ("A") {', "      capacitance : 0.0023020000;", "      rise_capacitance : 0.0024;",
+        "    }", '    pin ("Y") {', "      timing () {", "      }", "    }", "  }",
+        '  cell ("sky130_fd_sc_hd__nand2_1") {', '    pin ("B") {', "      capacitance : 0.0024;", "    }",
+        '    pin ("A") {', "      capacitance : 0.0017;", "    }", "  }", "}"])
+    caps = netlist.read_pin_caps(text)
+    assert caps["sky130_fd_sc_hd__inv_1"] == {"A": 0.002302}
+    assert caps["sky130_fd_sc_hd__nand2_1"] == {"B": 0.0024, "A": 0.0017}
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_pin_caps("library (x) {\n}\n")

@@ -23,6 +23,10 @@ R2 g s 1g
 R1 d s 1g
 R2 g s 1g
 .ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+R1 d s 1g
+R2 g s 1g
+.ends
 .subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
 R1 c0 c1 1k
 .ends
@@ -74,7 +78,10 @@ def test_known_answer(tmp_path):
     assert figures["stress_nvt"] == pytest.approx(5.0, abs=1e-3)
     assert figures["stress_substrate"] == pytest.approx(5.0, abs=1e-3)
     assert figures["stress_mim"] == pytest.approx(1.5, abs=1e-3)
-    assert "stress_lv" not in figures
+    # no 1.8 V device in these blocks
+    assert figures["stress_lv"] == 0
+    # the only PMOS has its drain 2 V below its well: reverse, so the figure stays negative
+    assert figures["stress_pwell_fwd"] == pytest.approx(-2.0, abs=1e-3)
 
 
 def test_worst_picked_in_either_order(tmp_path):
@@ -89,6 +96,34 @@ def test_worst_picked_in_either_order(tmp_path):
     figures = simulate(tmp_path, include)
     assert figures["stress_g5_vgs"] == pytest.approx(5.0, abs=1e-3)
     assert figures["stress_g5_vds"] == pytest.approx(3.0, abs=1e-3)
+
+
+# a 1.8 V PMOS whose well follows IN (0 V, then 1.0 V, then 0.5 V) below TOP (5 V) and OUT (3 V)
+FORWARD_PMOS = "XQ TOP B A A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6"
+
+
+def with_forward_pmos(first):
+    lines = (CASES / "blocks.spice").read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("X1 "))
+    index += 0 if first else 1
+    return "\n".join(lines[:index] + [FORWARD_PMOS] + lines[index:]) + "\n"
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_well_forward_bias_in_either_order(tmp_path, first):
+    include = generate(tmp_path, with_forward_pmos(first))
+    figures = simulate(tmp_path, include)
+    # drain at TOP over the well at 0 V at the start; the final 4.5 V or the reverse -2 V are wrong
+    assert figures["stress_pwell_fwd"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["stress_lv"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_well_terms_are_signed_and_skip_the_body():
+    terms = stress.measures([("xp", "pfet_g5v0d10v5", ["d", "g", "s", "w"]),
+                             ("xq", "pfet_01v8", ["w", "g", "w", "w"]),
+                             ("xn", "nfet_01v8", ["d", "g", "s", "0"])])
+    wells = [e for f, e in terms if f == "stress_pwell_fwd"]
+    assert wells == ["v(d)-v(w)", "v(s)-v(w)"]
 
 
 def test_hierarchical_names_and_ports():
@@ -131,6 +166,8 @@ def test_wrong_device_count_fails():
         stress.measures([("x1", "nfet_g5v0d10v5", ["a", "b", "c"])])
     with pytest.raises(stress.NetlistError):
         stress.measures([("x1", "nfet_20v0", ["a", "b", "c", "d"])])
+    with pytest.raises(stress.NetlistError):
+        stress.measures([("x1", "pfet_01v8", ["a", "b", "c"])])
 
 
 def test_diode_cathode_and_poly_resistor():

@@ -1,0 +1,92 @@
+Crossings
+=========
+
+The locked corners pair slow process with low supply and fast process with
+high supply. The specification's ranges also allow the crossings below, so each
+block's shortest bench was run once at each of them with ``make crossings``
+(``signoff sim benches/crossings.toml``), outside CI. The pump is the extracted
+layout, every other block the schematic. The divider figures are from trim
+code 11, before the typical code moved to 10 (one code moves the ratio by
+0.25%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss, -40 C, 3.6 V
+     - ff, 125 C, 2.7 V
+     - ss, 27 C, 2.7 V, R and C low
+     - ff, 27 C, 3.6 V, R and C high
+   * - pump_load, current into 8.0 V
+     - 39.9 uA
+     - 30.8 uA
+     - 23.0 uA
+     - 45.6 uA
+   * - pump_load, highest stage node
+     - 8.54 V
+     - 8.66 V
+     - 8.50 V
+     - 8.66 V
+   * - pump_load, largest Vgs (5 V device)
+     - 4.26 V
+     - 3.60 V
+     - 3.43 V
+     - 4.07 V
+   * - pump_load, largest p+ forward bias, whole run
+     - 1.03 V
+     - 0.88 V
+     - 0.97 V
+     - 0.99 V
+   * - clkdrv, highest VCLK
+     - 1.91 V
+     - 2.11 V
+     - 1.96 V
+     - 2.02 V
+   * - clkdrv, non-overlap gaps
+     - 1.01, 1.70 ns
+     - 0.73, 1.39 ns
+     - 1.16, 1.84 ns
+     - 0.62, 1.19 ns
+   * - comp_delay, decision delay
+     - 403 ns, then 3.1 ns after the fix
+     - 3.0 ns
+     - 4.5 ns
+     - 2.0 ns
+   * - bias_start, settling
+     - 0.07 us
+     - 0.03 us
+     - 0.04 us
+     - 0.07 us
+   * - divider, hold error at VOUT
+     - -0.4 mV
+     - -5.4 mV
+     - -0.6 mV
+     - -0.3 mV
+   * - divider, drift at VOUT
+     - -12 mV/ms
+     - -112 mV/ms
+     - -15 mV/ms
+     - -12 mV/ms
+   * - divider, trip point (code 11)
+     - 7.950 V
+     - 8.027 V
+     - 8.022 V
+     - 7.998 V
+
+Every row of these benches was met at every crossing, with three exceptions.
+
+The comparator missed its 80 ns decision row at slow, cold and 3.6 V. Its 1.5 um
+input inverters on VDDL, which were 5 V devices since the repair of the 1.8 V
+stress, took hundreds of ns to pass CAL into the VDD domain, so the first
+decisions after calibration were lost. The inverters' PMOS is now 6 um and the
+delay is 3.1 ns there. The case stays as the row
+``comp_decision_delay_high_supply``.
+
+The pump's p+ forward bias is over 0.3 V at every crossing, as at every locked
+corner, during the start-up (``signoff/pending``). Its current into 8.0 V is
+23.0 uA with slow transistors and low passives, under the 25 uA of the stretch
+row, which the specification sets at ss_hot only.
+
+The divider holds within 5.4 mV at the fast, hot, low-supply crossing. Its
+drift there means the longest hold within 2% (160 mV at VOUT) is about 1.4 ms
+at 125 C.
