@@ -16,7 +16,9 @@ SKEWS = {
     "m3_1_high": {MIM_UPPER: 0.9, MIM_LOWER: 1.1},
 }
 
-BENCH_DECK = Path(__file__).with_name("divider.sp")
+# the short ratio bench, with the comparator on TAP as in the design
+BENCH_DECK = Path(__file__).with_name("divider_ratio.sp")
+PROJECT = Path(__file__).resolve().parents[1]
 
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -113,7 +115,8 @@ def scale_mim_areas(netlist, factors):
 
 def bench_body(deck):
     """The bench deck without its title line, which the skew decks replace."""
-    lines = deck.splitlines()
+    # ngspice sees no ROOT in its environment here, so the project's folder is written in
+    lines = deck.replace("$ROOT", str(PROJECT)).splitlines()
     if len(lines) < 2 or not any(line.strip().lower() == ".end" for line in lines):
         raise SkewError("bench deck is empty or has no .end")
     return "\n".join(lines[1:]) + "\n"

@@ -47,6 +47,8 @@ set num_threads=1
 run
 
 * supply currents on the simulator's own time points, since a resampled grid loses the edges
+* Twelve digits keep points that are femtoseconds apart in order.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata hvgen_supply.txt v(VDDL) v(xdut.pen) i(Vvdd) i(Vvddl)

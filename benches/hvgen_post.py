@@ -65,8 +65,9 @@ def read_waveforms(path, columns=COLUMNS):
         raise WaveformError(f"{path}: {data.shape} values for {len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    # ngspice can step twice at one instant at a breakpoint, which adds nothing to an integral
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time goes backwards")
     return {name: data[:, names.index(name)] for name in columns}
 
 

@@ -115,3 +115,9 @@ def test_main_with_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert skew.main() != 0
     assert "skew_pct" not in capsys.readouterr().out
+
+
+def test_bench_body_names_the_project():
+    body = skew.bench_body("Title line\n.include $ROOT/benches/x.inc\n.end\n")
+    assert "$ROOT" not in body
+    assert f".include {ROOT}/benches/x.inc" in body

@@ -186,3 +186,22 @@ def test_log_checks():
                        (good + "stress_lv = 1.8x\n", False)]:
         with pytest.raises(hvgen_post.RunError):
             hvgen_post.check_log(text, flag)
+
+
+def test_repeated_instant_is_accepted(tmp_path):
+    currents = supply(spike=False)
+    index = 5000
+    for name in currents:
+        currents[name] = np.insert(currents[name], index, currents[name][index])
+    write_run(tmp_path, currents=currents)
+    result = hvgen_post.folder_figures(tmp_path)
+    assert abs(result["idd_ua"] - 100.0) < 0.01
+
+
+def test_time_going_backwards_fails(tmp_path):
+    currents = supply(spike=False)
+    currents["time"] = currents["time"].copy()
+    currents["time"][5000], currents["time"][5001] = currents["time"][5001], currents["time"][5000]
+    write_run(tmp_path, currents=currents)
+    with pytest.raises(hvgen_post.WaveformError):
+        hvgen_post.folder_figures(tmp_path)

@@ -61,9 +61,9 @@ make typ     # the whole generator at 3.3 V and 27 C: reset, calibration, 40 pF 
 make test    # unit tests and the whole sign-off, as CI runs them
 ```
 
-`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` and `make model` are not built yet and say so.
+`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make model` is not built yet and says so.
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
+The project needs ngspice (with the d_cosim code model and its Icarus bridge), Yosys (with read_slang), Icarus Verilog, KLayout's Python module, Magic and Netgen, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Verification
 
@@ -71,17 +71,19 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the SKY130 P
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| hvgen | the whole generator with the controller as kit transistors: reset, calibration, rise and the 20 us hold under 40 pF and 10 uA | works, vout_mean, vout_ripple, vout_peak, rise_us, idd_ua, code, stress_* |
+| hvgen | the whole generator: reset, calibration, rise and the 20 us hold under 40 pF and 10 uA. At tt the controller is the kit's transistors; at the other corners its synthesised gate netlist is co-simulated in Icarus through d_cosim (`benches/hvgen_post.py` writes the deck for the corner) | works, vout_mean, vout_ripple, vout_peak, rise_us, idd_ua, iddl_ua, code, cpu_min, stress_* |
 | trim | the comparator from a supply ramp, the controller's search repeated in one ngspice process, then the residual trip point (30 mismatch samples a corner) | offset_before_mv, offset_after_mv, code, lsb_mv |
 | pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA at ss_hot only | iout_ua, vout, node peaks, stress_* |
 | clkdrv | clock driver on the pump's flying capacitors, with skipped cycles | vclk, non-overlap gaps, gating errors |
-| divider, divider_skew | divider alone through reset, ramp and a 70 us hold; the two MIM dielectrics skewed 10% in opposite directions | ratio, hold_error_mv, skew_pct |
+| divider, divider_ratio, divider_skew | divider with the comparator on TAP through reset, a slow ramp and a 57 us hold; the same ramp only, for the 30 mismatch samples; the two MIM dielectrics skewed 10% in opposite directions | ratio, trip_vout, hold_error_mv, drift_mv_per_ms, skew_pct |
 | bias_start, comp_delay, comp_noise | comparator bias start-up for 1 us and 100 us ramps, decision delay, preamplifier noise from .noise (an estimate) | settle_us, delay_ns, vnoise_uv |
 | logic | the controller's self-checking Icarus bench with its reset test | failures, unknown_outputs |
 
-The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 device, the largest voltage between two terminals of every native, the largest n+ diffusion or n-well voltage above the substrate and the largest voltage across every MIM, over the whole run. `benches/stress.py` writes them from the netlists into `build/stress/`.
+The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 device, the largest voltage between two terminals of every native and of every 1.8 V device, the largest n+ diffusion or n-well voltage above the substrate, the largest voltage across every MIM and the largest forward bias of any PMOS p+ diffusion over its own n-well, over the whole run. `benches/stress.py` writes them from the netlists into `build/stress/`.
 
-Two planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio) and a search that keeps a bit on the wrong decision (caught by the logic bench).
+`signoff/lakhv_pump.toml` (kind analog) signs off the drawn pump alone: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and the open-loop row on the extracted netlist. `signoff/lakhv.toml` gives the pump its layout key, so every bench there simulates the extracted pump.
+
+Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`).
 
 ## CPU time
 
