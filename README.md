@@ -16,28 +16,28 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit c0ffd51 (`build/signoff/lakhv/spec/table.md`). Every figure is from the schematic with estimated wire loads: no block is drawn yet, so nothing here is from an extracted layout, and the model is not built yet.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 6790088 (`build/signoff/lakhv/report.json` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. The model is not built yet.
 
-| Row of the specification | Limit | Result | Where |
-|---|---|---|---|
-| Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all |
-| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.961 to 7.985 V | ss_cold to ss_hot |
-| Output ripple over the hold, peak to peak | at most 0.4 V | 0.186 to 0.237 V | worst ss_hot |
-| Highest output, first overshoot included | at most 8.6 V | 8.098 V | ff_cold |
-| Rise from release to within 2% of the mean | at most 40 us | 10.8 us | ss_hot |
-| Supply current in regulation | at most 220 uA | 95.6 uA (may read low, see `signoff/pending`) | tt |
-| Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.16 mV | ss_cold, sample 11 |
-| Comparator offset before trim (printed) | | up to 6.66 mV | all |
-| Pump open loop under 10 uA (extracted) | at least 9.5 V | 10.32 V on the schematic | ss_hot |
-| Pump current into 8.0 V (stretch, extracted) | at least 25 uA | 32.0 uA on the schematic | ss_hot |
-| Bias start-up | at most 5 us | 0.06 us | ss_cold |
-| Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | |
-| Model against transistors | at most 1% | not built | |
-| OpenROAD flow of the controller | no violation, no negative slack | not built | |
+| Row of the specification | Limit | Result | Where | From |
+|---|---|---|---|---|
+| Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all | schematic, extracted pump |
+| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.983 to 8.008 V (7.995 V at tt) | ss_hot to ff_cold | schematic, extracted pump |
+| Output ripple over the hold, peak to peak | at most 0.4 V | 0.200 to 0.252 V | worst ss_hot | schematic, extracted pump |
+| Highest output, first overshoot included | at most 8.6 V | 8.133 V | ff_cold | schematic, extracted pump |
+| Rise from release to within 2% of the mean | at most 40 us | 11.6 us | ss_hot | schematic, extracted pump |
+| Supply current in regulation | at most 220 uA | 109.4 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
+| Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.09 mV | worst of 120 | schematic |
+| Comparator offset before trim (printed) | | up to 5.34 mV | all | schematic |
+| Pump open loop under 10 uA | at least 9.5 V | 9.971 V, top node 10.39 V | ss_hot | extracted |
+| Pump current into 8.0 V (stretch) | at least 25 uA | 33.7 uA | ss_hot | extracted |
+| Bias start-up | at most 5 us | 0.07 us | worst | schematic |
+| Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | RTL |
+| Model against transistors | at most 1% | not built | | |
+| OpenROAD flow of the controller | no violation, no negative slack | not built | | |
 
-The device ratings of the voltage plan hold in every run: at most 4.18 V gate to source, 8.10 V gate to drain, 4.18 V across a native, 8.64 V above the substrate and 3.64 V across a MIM over the whole-generator runs, and 10.66 V above the substrate open loop at ss_hot. `doc/datasheet.rst` has the block figures and `doc/hvgen_vout.png` the output at three corners.
+The trim step over 30 samples has a mean of 0.92 to 1.00 mV and a sigma of 0.09 to 0.14 mV at the four corners, so its mean plus 4.5 sigma is at most 1.00 + 4.5 x 0.14 = 1.63 mV, taking the worst mean and the worst sigma together (they need not fall at the same corner), against 1.5 mV. The per-corner pairs are in the run's report. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. Every p+ junction of the pump stays under 0.27 V forward while VOUT is held at 8.0 V, but reaches 1.14 V during the start-up, which is listed in `signoff/pending`. Crossings of the ranges are in `doc/crossings.rst`.
 
-![VOUT of the whole-generator run](doc/hvgen_vout.png)
+![Layout of the pump](doc/lakhv_pump_layout.png)
 
 What is not met or not built yet stands in `signoff/pending`.
 
@@ -87,4 +87,4 @@ Four planted faults are run by `signoff run` on a copy of the project: a divider
 
 ## CPU time
 
-One whole-generator run (hvgen, 72 us, about 900 transistors of which 740 are the controller's kit cells) took these times in the CI run above, each ngspice process on one core of an 8-core machine: 21.0 minutes at tt, 18.9 at ss_hot, 19.8 at ss_cold and 26.8 at ff_cold. That is well over the plan's 8 CPU minutes, and is listed in `signoff/pending`. One trim sample takes about 11 CPU seconds. `make test` took 1616 s of wall time (27 minutes) for the whole of CI, almost all of it the ff_cold whole-generator run.
+In the CI run above, on an 8-core machine, `make test` took 1365 s of wall time and 90.8 CPU minutes (printed by `.ci/run`), against a budget of 150. The whole-generator run hvgen took 12.9 CPU minutes at tt with the controller as transistors, and 4.6, 5.5 and 5.4 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. One trim sample takes about 8 CPU seconds. At tt the co-simulated run gave a mean 4.2 mV above the full transistor run (`signoff/pending`).
