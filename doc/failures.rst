@@ -154,6 +154,13 @@ Hold latch node 0.38 V over VDD (hvgen, ff_cold)
    both inputs were high, forward-biasing its p+ junctions. The latch is now
    a pair of weak cross-coupled keepers with NMOS set and clear pull-downs.
 
+CAL hundreds of ns late at ss, -40 C, 3.6 V (comp_delay, crossing)
+   The 5 V input inverters of the level shifters, 1.5 um wide on a 1.6 V
+   VDDL, could not pass CAL into the VDD domain in time, so the first
+   decisions after calibration were lost (403 ns against 80 ns). Their PMOS
+   is now 6 um wide (3.1 ns), and the case is the row
+   ``comp_decision_delay_high_supply``.
+
 Divider
 -------
 
@@ -212,3 +219,15 @@ Whole-generator run too slow for CI (hvgen, ff_cold)
    transistors and the sharp edges at every clock edge. With ``bypass=1`` and
    a time-out of 100 minutes the run completes, but it is still far over the
    plan's 8 CPU minutes, which stays listed in ``signoff/pending``.
+
+Controller chosen by corner (hvgen)
+   A ``.if`` in a deck with the kit's header stops ngspice with undefined
+   model parameters, and a deck bench cannot see its corner. hvgen is a
+   command bench (``benches/hvgen_post.py``) that writes its deck for the
+   corner, with the co-simulated controller included first.
+
+Repeated time points (hvgen, ss_hot, CI)
+   ngspice wrote two time points femtoseconds apart as one value, and the
+   figures refused a time axis that did not increase. The supply data is
+   written with twelve digits, and only time going backwards fails.
+
