@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build python typ corners mc crossings test unit signoff layout model clean
+.PHONY: all build python typ corners mc crossings test unit signoff layout model flow clean
 
 all: build
 
@@ -71,8 +71,21 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_cold --at vdd=2.7 --at temp=125 --out build/crossings/ff_hot_2v7
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_rc_low,ff_rc_high --out build/crossings/passives
 
-model:
-	@echo "make model: the model is not built yet (listed in signoff/pending)"; exit 1
+# the controller through the stock OpenROAD flow in build/flow, printing violations and slacks
+flow:
+	$(PYTHON) flow/run.py
+
+# The model at one point from its own block benches. CORNER names the corner whose process
+# and logic supply are taken, and VDD, TEMP and LOAD (in A) are set over it.
+VDD ?= 3.3
+TEMP ?= 27
+LOAD ?= 10e-6
+CORNER ?= tt
+model: python build/layout/lakhv_pump.gds
+	rm -rf build/model/point
+	$(SIGNOFF) sim benches/model.toml model_point --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
+	    --at load=$(LOAD) --out build/model/point
+	@cat build/model/point/spec/model_point/*/summary.txt
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 Lakhv divider with the comparator on TAP: ratio, trip point and drift over the hold
 
-.param code=10
+.param code=9
 .param t_release=4u
 .param vout_slow=7.8 vout_final=8.2
 

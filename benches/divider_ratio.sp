@@ -1,6 +1,6 @@
 Lakhv divider ratio with the comparator on TAP, short enough for the mismatch run
 
-.param code=10
+.param code=9
 .param t_release=4u
 .param vout_slow=8.2 vout_final=8.2
 

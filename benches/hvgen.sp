@@ -20,7 +20,7 @@ Vrstn RSTNS 0 pwl(0 0 {tramp} 0 {tramp+1n} {vddl})
 Rrstn RSTNS RSTN 100
 
 * ratio trim chosen at typical
-.param rtrim0=0 rtrim1=1 rtrim2=0 rtrim3=1
+.param rtrim0=1 rtrim1=0 rtrim2=0 rtrim3=1
 Vrt0 RTRIM0 0 {rtrim0*vdd}
 Vrt1 RTRIM1 0 {rtrim1*vdd}
 Vrt2 RTRIM2 0 {rtrim2*vdd}
@@ -39,7 +39,9 @@ Cready READY 0 20f
 .save v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 .save i(Vvdd) i(Vvddl)
 
-.options method=gear klu bypass=1
+* No device bypass. It skips devices whose voltages barely move, and on the floating TAP
+* node that lost charge at every fast VOUT edge, about 0.5 V/ms of false drift at VOUT.
+.options method=gear klu
 .tran 5n {tstop} uic
 
 .control

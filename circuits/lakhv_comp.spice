@@ -55,8 +55,10 @@ XMS3 NP NX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=
 * trim reference, native follower on VREF, about 2 uA, gate load only on VREF
 XMF ND VREF NF VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XRT NF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=415
-* 112 um against the 1 um units sets the trim step near 1 mV
-XMD ND ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=16 ad=67.2 as=67.2 pd=225.2 ps=225.2
+* 2 x 90 um against the 2 um units sets the trim step near 0.87 mV. A step of 1 mV would
+* leave the mean plus 4.5 sigma of the step over mismatch at 1.5 mV at ss_cold.
+XMD ND ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=16 ad=54 as=54 pd=181.2 ps=181.2
+XMD2 ND ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=16 ad=54 as=54 pd=181.2 ps=181.2
 
 * estimated wire loads
 Cw_nb NB VSS 20f
@@ -85,40 +87,41 @@ XML1 D1 D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=
 XML2 D2 D2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * Trim DAC, binary weighted, plus one fixed unit on D1 so that code 16 is balanced.
-* Every unit is its own instance so that it draws its own mismatch. Units are 1 x 16,
+* Every unit is its own instance so that it draws its own mismatch. Units are 2 x 16,
 * long and well into inversion, so that the mismatch of the LSB unit stays small against a step.
-XMU0_0 U0 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU1_0 U1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU1_1 U1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU2_0 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU2_1 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU2_2 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU2_3 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_0 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_1 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_2 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_3 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_4 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_5 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_6 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU3_7 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_0 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_1 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_2 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_3 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_4 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_5 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_6 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_7 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_8 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_9 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_10 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_11 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_12 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_13 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_14 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMU4_15 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XMUF D1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* At 1 x 16 the step's sigma was 14% of its mean at ss_cold, most of it at the major carries.
+XMU0_0 U0 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU1_0 U1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU1_1 U1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU2_0 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU2_1 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU2_2 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU2_3 U2 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_0 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_1 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_2 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_3 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_4 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_5 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_6 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU3_7 U3 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_0 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_1 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_2 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_3 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_4 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_5 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_6 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_7 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_8 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_9 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_10 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_11 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_12 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_13 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_14 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMU4_15 U4 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMUF D1 ND VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XSW0 U0 T0 T0B D1 D2 VDD lakhv_comp_steer
 XSW1 U1 T1 T1B D1 D2 VDD lakhv_comp_steer
 XSW2 U2 T2 T2B D1 D2 VDD lakhv_comp_steer

@@ -22,8 +22,8 @@ XCT5A CTM5 VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCT5B TAP CTM5 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 
 * C_bot, 32 stacks of 10 x 10, VSS on met3
-* 32 puts the trip near 7.99 V at trim code 10, with the comparator and its wire on TAP.
-* The regulated mean sits a few mV below that trip, near 8.0 V at tt.
+* 32 puts the trip near 7.97 V at trim code 9, with the comparator and its wire on TAP.
+* The regulated mean sits about 35 mV above that trip, near 8.0 V at tt.
 XCB0A CBM0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCB0B TAP CBM0 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 XCB1A CBM1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

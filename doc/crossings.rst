@@ -5,9 +5,11 @@ The locked corners pair slow process with low supply and fast process with
 high supply. The specification's ranges also allow the crossings below, so each
 block's shortest bench was run once at each of them with ``make crossings``
 (``signoff sim benches/crossings.toml``), outside CI. The pump is the extracted
-layout, every other block the schematic. The divider figures are from trim
-code 11, before the typical code moved to 10 (one code moves the ratio by
-0.25%).
+layout, every other block the schematic. The divider, comp_delay and
+bias_start figures are from a later run at the typical ratio code 9, with the
+comparator's trim units at 2 x 16 um (``signoff sim benches/crossings.toml
+divider comp_delay bias_start``). The others are from the first run, before
+those two changes, which do not reach the clock driver or the pump.
 
 .. list-table::
    :header-rows: 1
@@ -50,28 +52,28 @@ code 11, before the typical code moved to 10 (one code moves the ratio by
    * - comp_delay, decision delay
      - 403 ns, then 3.1 ns after the fix
      - 3.0 ns
-     - 4.5 ns
+     - 4.3 ns
      - 2.0 ns
    * - bias_start, settling
-     - 0.07 us
+     - 0.06 us
      - 0.03 us
-     - 0.04 us
+     - 0.05 us
      - 0.07 us
    * - divider, hold error at VOUT
      - -0.4 mV
-     - -5.4 mV
-     - -0.6 mV
-     - -0.3 mV
+     - -6.2 mV
+     - -0.7 mV
+     - -0.4 mV
    * - divider, drift at VOUT
-     - -12 mV/ms
-     - -112 mV/ms
-     - -15 mV/ms
-     - -12 mV/ms
-   * - divider, trip point (code 11)
-     - 7.950 V
-     - 8.027 V
-     - 8.022 V
-     - 7.998 V
+     - -14 mV/ms
+     - -126 mV/ms
+     - -17 mV/ms
+     - -14 mV/ms
+   * - divider, trip point (code 9)
+     - 7.953 V
+     - 7.989 V
+     - 7.983 V
+     - 7.955 V
 
 Every row of these benches was met at every crossing, with three exceptions.
 
@@ -87,6 +89,6 @@ corner, during the start-up (``signoff/pending``). Its current into 8.0 V is
 23.0 uA with slow transistors and low passives, under the 25 uA of the stretch
 row, which the specification sets at ss_hot only.
 
-The divider holds within 5.4 mV at the fast, hot, low-supply crossing. Its
-drift there means the longest hold within 2% (160 mV at VOUT) is about 1.4 ms
-at 125 C.
+The divider holds within 6.2 mV at the fast, hot, low-supply crossing. Its
+drift there means the longest hold within 2% (160 mV at VOUT) is about 1.2 ms
+at 125 C, less the mean's own offset from 8.0 V.

@@ -146,7 +146,13 @@ say extracted.
        within 120 minutes on two cores.
      - CI may not land
      - The typical run keeps the controller's transistors. The other corners
-       co-simulate the same synthesised netlist in Icarus through d_cosim.
+       co-simulate the same synthesised netlist in Icarus through d_cosim. Two
+       recorded runs at tt with the hold stretched to 160 us (``signoff sim
+       signoff/lakhv.toml hvgen --corner tt --at tstop=172e-6``, with and
+       without ``--at ctrl_cosim=1``) give a mean of 8.00288 V with the
+       controller's transistors and 8.00401 V co-simulated over the 20 us hold
+       (1.1 mV apart), and 8.00372 V against 8.00405 V over 120 us. The runs
+       took 53.1 and 18.0 CPU minutes.
      - CPU figures of hvgen (``cpu_min``) and of the whole CI in the README
    * - F4
      - XS5's p+ source conducted into its n-well at every transfer, 6.6 uA of

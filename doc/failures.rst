@@ -140,6 +140,17 @@ Trim bench at 20 CPU seconds a sample
    The plan allows 15. Default tolerances, one neighbouring code for the LSB
    and 0.1 mV resolution bring it to about 11 s.
 
+Trim step spread of 14% at ss_cold (trim, mismatch)
+   Over 30 samples the step had a mean of 1.00 mV and a sigma of 0.14 mV at
+   ss_cold, so its mean plus 4.5 sigma was 1.62 mV, and a longer mismatch run
+   would find steps over 1.5 mV. Most of the spread sits at the major carries
+   (15 to 16 moves 31 units), and 0.03 mV of it was the search's own
+   quantisation at 0.1 mV resolution. The units are now 2 x 16 um against a
+   2 x 90 um reference, so each draws half the mismatch and the step is about
+   0.87 mV, and the trip point search resolves 0.02 mV. Mean plus 4.5 sigma is
+   now 1.14 to 1.31 mV at the four corners. The trim range shrank to about
+   13 mV either side.
+
 1.8 V buffer at 2.2 V (hvgen, ff_cold)
    The 3.6 V edge of ABOVE coupled into the lightly loaded CMPB node and
    pulled it to -0.26 V, which put 2.19 to 2.21 V across the 1.8 V CMP
@@ -212,6 +223,18 @@ Controller stalled with trapezoidal integration (hvgen, first 20 us, tt)
    counter stopped for about 10 us during the search, so the pump was released
    late. The bench uses ``method=gear`` with ``bypass=1``, which gave the same
    VOUT as gear alone to 1 mV at 20 us, in 30% less CPU time.
+
+False drift of the regulated output with device bypass (hvgen, tt)
+   A 172 us run showed the regulated mean falling by about 0.5 V/ms at VOUT,
+   about 10 mV over the 20 us hold, while the divider bench with the
+   comparator on TAP drifted only 15 mV/ms. The residual TAP - k VOUT grew by
+   about 50 uV at every fast pump step. The divider, the comparator and an
+   ideal pump in one loop reproduced it with ``bypass=1`` (+0.07 mV/us at TAP)
+   and showed none without it, so the loss was the simulator skipping the
+   devices on the floating TAP node, not a leak. The loss also differed
+   between the transistor and the co-simulated controller, which put their
+   means 4 to 7 mV apart. hvgen runs without bypass, which costs about 15%
+   more CPU, and the two means are now 1.1 mV apart over the hold.
 
 Whole-generator run too slow for CI (hvgen, ff_cold)
    At ff_cold the run had not finished after 40 minutes of wall time, the
