@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block benches at the corner, the cycle model, and the closed loop that it is compared with."""
+"""Block benches at the corner, the cycle model, and the closed loop that it is compared with."""
 
 import argparse
 import math

@@ -65,8 +65,8 @@ Cw_vout VOUT 0 50f
 
 .save v(tap) v(vout) v(cmp)
 
-* Device bypass loses charge on the floating TAP node (0.14% of ratio at tt, growing by
-* about 0.01% every 10 us), so it stays off here and in the closed loop.
+* No device bypass. It loses charge on the floating TAP node, which read the ratio 0.14%
+* high at tt, so it stays off here and in the closed loop.
 .options method=gear klu
 .tran 5n {tstop} 0 5n uic
 

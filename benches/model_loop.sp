@@ -68,8 +68,8 @@ Bload VOUT 0 I = {load}*min(max(v(VOUT), 0), 1)
 
 .save v(VOUT) v(VDDL) v(PEN)
 
-* Device bypass loses charge on the floating TAP node, which drifts the ratio up by about
-* 0.01% every 10 us at tt, so it stays off.
+* No device bypass. It loses charge on the floating TAP node at every fast VOUT edge, and
+* the ratio rose by about 0.07% every 10 us at tt, which put the mean 30 mV low.
 .options method=gear klu
 .tran 5n {tstop} uic
 

@@ -9,7 +9,7 @@ Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held at 8.4 V a
 .param trelease={tedge+(settle_cycles+2)*tperiod+2n}
 
 * Held at 8.4 V up to 34 us after release, by when even ss_cold has risen to it and
-* settled, then at 7.6 V from 34.5 us. The current settles to 0.1% within 2 us.
+* settled, then at 7.6 V from 34.5 us. Each window is the last ten cycles of its level.
 .param thold={trelease-2n+34u}
 .param thigh={thold-2u}
 .param tlow={thold+2.4u}
@@ -38,8 +38,7 @@ CLOAD vout 0 40p
 BLOAD vout 0 I = 10u*min(max(v(vout), 0), 1)
 
 * Clamp of 1 kOhm that conducts only above the held level, so the pump rises freely and
-* is then held. The held levels stay below every open-loop output of the pump.
-* The ratings of a closed loop hold, since the output never passes 8.5 V.
+* is then held. The output stays under 8.5 V, as in a closed loop, so this is no open-loop run.
 VLEVEL level 0 pwl(0 8.4 {thold} 8.4 {thold+0.5u} 7.6)
 BCLAMP vout 0 I = max(v(vout) - v(level), 0) / 1k
 

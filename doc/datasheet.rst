@@ -2,16 +2,69 @@ Lakhv datasheet
 ===============
 
 Lakhv makes a regulated 8.0 V rail for EEPROM program and erase from a 2.7 to
-3.6 V supply. It needs a 5 MHz clock and a 1.8 V logic supply, a 1.2 V
-reference and a power-on reset. After the reset is released it settles for 32
-clock cycles, trims its comparator in 10 cycles, joins the comparator to the
-divider in 2 more and then pumps. From release it reaches 8.0 V in about
-11 us into 40 pF and 10 uA.
+3.6 V supply on SKY130. A five-stage charge-transfer-switch pump with native
+switches charges the output, a capacitive divider scales it down to the 1.2 V
+reference, and a clocked comparator decides on every cycle of the 5 MHz clock
+whether the next pump cycle runs. At every power-up a start-up controller in
+sky130_fd_sc_hd trims the comparator's offset by a binary search, and only then
+releases the pump. From release it reaches 8.0 V within about 15 us into 40 pF
+and 10 uA.
 
-Every figure below is from the schematic, with estimated wire loads, in the
-sign-off run of ``.ci/run`` on commit c0ffd51 (``make test``, which runs
-``signoff run signoff/lakhv.toml``). Nothing here comes from an extracted layout yet, and
-the model is not built yet.
+.. code-block:: text
+
+                VDDL domain (1.8 V)            |        VDD domain (2.7-3.6 V)                 VOUT (8 V)
+     CLK ───────────────┬──────────────────────┼──► clkdrv ── PHI1/PHI2 (VCLK) ──► pump ──────┬──► 40 pF, 10 uA
+     RSTN ──► ctrl ─ PEN┼──────────────────────┼──►  ▲  ▲ VREF  └── ENB (header) ──►         │
+              │  ▲ ─ TRIM[4:0], CAL ───────────┼──► comp ◄── TAP ◄── divider ◄──────────────┤
+              │  └─ CMP ◄──────────────────────┼─── comp ── EN ──► clkdrv      ▲ RST         │
+              └─ RST ──────────────────────────┼───────────────────────────────┘
+     VREF 1.2 V ───────────────────────────────┼──► comp, clkdrv (VCLK)
+
+The flying capacitors swing on VCLK, twice VREF less one native threshold
+(1.8 to 1.9 V), so the pump's strength barely depends on VDD and every switch
+and inverter between neighbouring stages sees at most 2 VCLK.
+
+Where the figures come from
+---------------------------
+
+Unless a row says otherwise, a figure is from the whole sign-off run of
+``.ci/run`` on commit 16abd32 (``make test``), at the four corners of the
+specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - VDDL
+     - Temperature
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.8 V
+     - 27 C
+   * - ss_hot
+     - slow, R and C high
+     - 2.7 V
+     - 1.6 V
+     - 125 C
+   * - ss_cold
+     - slow, R and C high
+     - 2.7 V
+     - 1.6 V
+     - -40 C
+   * - ff_cold
+     - fast, R and C low
+     - 3.6 V
+     - 1.95 V
+     - -40 C
+
+The pump is its extracted layout (capacitance only) in every run. The clock
+driver, the divider and the comparator are schematics. The controller is the
+kit's cell transistors at tt and its synthesised gate netlist co-simulated in
+Icarus at the other corners. Figures marked "model" come from the Python model
+(``model/``), whose parameters come from block simulations at the same point.
 
 Pins
 ----
@@ -46,7 +99,7 @@ Pins
    * - VREF
      - input
      - 1.2 V
-     - reference
+     - reference, loaded by the comparator and the VCLK doubler
    * - RTRIM0 to RTRIM3
      - input
      - VDD or VSS
@@ -60,158 +113,336 @@ Pins
      - VDDL
      - high from the first decision above the trip point
 
-Operation
----------
-
-The controller counts clock cycles, so the sequence is the same at every
-corner. While RSTN is low, the divider's TAP and VOUT are held at 0 V, the
-pump's header is off and both comparator inputs sit at VREF. The search sets
-one trim bit on a rising edge, lets the comparator latch on the next two
-falling edges, and clears the bit if the later decision says "above". Then the
-comparator input joins TAP while TAP is still held at 0 V, so no charge is
-shared onto the divider. In run, the pump's output transfer happens while CLK
-is high, the comparator latches on the falling edge and its decision runs or
-skips the very next cycle. A skipped cycle leaves PHI2 high and PHI1 low, so
-the pump sees no edge while idle.
-
-The pump's flying capacitors swing on VCLK, which is twice VREF less one
-native threshold (about 1.9 V), so the pump's strength barely depends on VDD.
-
-Whole generator
----------------
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Limit
-   * - Mean output over the hold (V)
-     - 7.977
-     - 7.985
-     - 7.961
-     - 7.981
-     - 7.84 to 8.16
-   * - Ripple, peak to peak (V)
-     - 0.212
-     - 0.237
-     - 0.186
-     - 0.211
-     - at most 0.4
-   * - Highest output (V)
-     - 8.091
-     - 8.093
-     - 8.064
-     - 8.098
-     - at most 8.6
-   * - Rise from release to 98% of the mean (us)
-     - 10.8
-     - 10.8
-     - 11.2
-     - 11.4
-     - at most 40 at ss_hot
-   * - Supply current in regulation (uA)
-     - 95.6
-     - 102.4
-     - 104.9
-     - 98.4
-     - at most 220 at tt
-   * - Trim code found
-     - 16
-     - 16
-     - 16
-     - 16
-     - neither 0 nor 31
+   * - Parameter
+     - Min
+     - Max
+   * - VDD
+     - 2.7 V
+     - 3.6 V
+   * - VDDL
+     - 1.6 V
+     - 1.95 V
+   * - Junction temperature
+     - -40 C
+     - 125 C
+   * - CLK frequency
+     - 5 MHz
+     - 5 MHz
+   * - VREF
+     - 1.2 V
+     - 1.2 V
+   * - Load on VOUT
+     - 
+     - 40 pF and 10 uA
 
-These are from the whole-generator run (hvgen) without mismatch, so the
-comparator's trim lands on code 16 at every corner. The supply currents are
-averaged on waveforms resampled to a 5 ns grid, which misses the currents of
-sub-nanosecond edges, so the VDD figure may read low and the logic supply's
-(printed as 0.002 uA) is not given here. ``signoff/pending`` lists this.
+Start-up sequence
+-----------------
 
-.. image:: hvgen_vout.png
-   :alt: VOUT at tt, ss_cold and ff_cold, the whole run and 3 us of the hold
-
-The plot is written by ``doc/plot_hvgen.py`` from the runs of ``.ci/run`` on
-commit c0ffd51.
-
-Blocks
-------
+The controller counts cycles of CLK, so every time below is the same at every
+corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Result
-     - Corner
+   * - Phase
+     - Cycles
+     - CAL
+     - RST
+     - PEN
+     - What happens
+   * - Reset
+     - while RSTN is low
+     - 1
+     - 1
+     - 0
+     - VOUT and TAP held at 0 V, pump header off, both comparator inputs at VREF
+   * - Settle
+     - 32
+     - 1
+     - 1
+     - 0
+     - bias, VCLK and comparator settle
+   * - Search
+     - 5 x 2
+     - 1
+     - 1
+     - 0
+     - one trim bit a step, kept or cleared on the second decision
+   * - Connect
+     - 2
+     - 0
+     - 1
+     - 0
+     - comparator input joins TAP while TAP is still at 0 V
+   * - Run
+     - on
+     - 0
+     - 0
+     - 1
+     - pump clocked whenever the latched decision says TAP is below VREF
+
+In run, the pump's output transfer happens while CLK is high, the comparator
+latches on the falling edge, and its decision runs or skips the very next
+cycle. The ripple is therefore one step plus the droop of one skipped cycle. A
+skipped cycle leaves PHI2 high and PHI1 low, so the idle pump sees no edge.
+Release comes 10.05 us after the supply ramp ends.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the four corners, typical is tt. Every row is
+from the whole-generator bench (hvgen) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
      - Limit
-   * - Pump open loop under 10 uA
-     - 10.32 V
-     - ss_hot
-     - at least 9.5 V (extracted), 9.8 to 10.6 V on the schematic
-   * - Highest pump node, open loop
-     - 10.66 V
-     - ss_hot
-     - 11 V junction rating
-   * - Pump current into 8.0 V
-     - 32.0 uA
-     - ss_hot
-     - at least 25 uA (stretch)
-   * - Pump current into 8.0 V
-     - 31.3 uA
-     - ff_cold
-     - at most 50 uA (one step of 0.25 V into 40 pF)
-   * - VCLK, highest
-     - 2.06 V
-     - ss_hot
-     - at most 2.75 V
-   * - Comparator offset before trim, worst of 120 samples
-     - 6.66 mV
-     - every corner
+     - Source
+   * - Mean output over the 20 us hold
+     - 7.966 V (ss_cold)
+     - 8.003 V
+     - 8.015 V (ff_cold)
+     - 7.84 to 8.16 V
+     - schematic, extracted pump
+   * - Ripple, peak to peak
+     - 0.200 V (ss_cold)
+     - 0.230 V
+     - 0.248 V (ss_hot)
+     - at most 0.4 V
+     - schematic, extracted pump
+   * - Highest output, first overshoot included
+     - 8.076 V
+     - 8.122 V
+     - 8.122 V (ff_cold)
+     - at most 8.6 V
+     - schematic, extracted pump
+   * - Rise from release to 98% of the mean
+     - 11.6 us (ss_hot)
+     - 14.6 us
+     - 25.4 us (ss_cold)
+     - at most 40 us at ss_hot
+     - schematic, extracted pump
+   * - Supply current from VDD in regulation
+     - 107.8 uA (ss_hot)
+     - 109.3 uA
+     - 116.6 uA (ss_cold)
+     - at most 220 uA at tt
+     - schematic, extracted pump
+   * - Supply current from VDDL in regulation
+     - 0.33 uA
+     - 1.53 uA
+     - 1.53 uA (tt)
      - printed
-   * - Comparator offset after trim, worst of 120 samples
-     - 1.16 mV
-     - ss_cold
+     - tt with the controller's transistors, elsewhere co-simulated
+   * - Comparator offset before trim, 120 samples
+     - 
+     - 
+     - 8.49 mV (ss_hot)
+     - printed
+     - trim bench, schematic
+   * - Comparator offset after trim, 120 samples
+     - 
+     - 
+     - 0.95 mV
      - at most 2 mV
-   * - Trim step next to the code found, worst
-     - 1.34 mV
-     - ss_cold
+     - trim bench, schematic
+   * - Trim step, mean over 30 samples a corner
+     - 0.85 mV (tt)
+     - 0.85 mV
+     - 0.89 mV (ss_hot)
+     - at most 1.5 mV each
+     - trim bench, schematic
+   * - Trim step, mean plus 4.5 sigma
+     - 1.14 mV (ss_hot)
+     - 1.17 mV
+     - 1.31 mV (ss_cold)
      - at most 1.5 mV
+     - trim bench, schematic
    * - Comparator decision delay
-     - 3.4 ns
-     - ss_hot
+     - 1.7 ns (ff_cold)
+     - 2.5 ns
+     - 4.5 ns (ss_hot)
      - at most 80 ns
-   * - Comparator input noise, 10 kHz to 10 GHz (estimate from .noise)
-     - 139 uV
-     - tt
-     - printed
-   * - Bias start-up after the supply settles
-     - 0.06 us
-     - ss_cold
-     - at most 5 us
+     - comp_delay, schematic
+   * - Comparator input noise, 10 kHz to 10 GHz
+     - 115 uV (ff_cold)
+     - 133 uV
+     - 225 uV (ss_hot)
+     - printed, an estimate from .noise
+     - comp_noise, schematic
+   * - Pump open loop under 10 uA
+     - 
+     - 
+     - 9.971 V, top node 10.39 V
+     - at least 9.5 V at ss_hot
+     - pump_open, extracted
+   * - Pump current into 8.0 V
+     - 33.7 uA (ss_hot)
+     - 
+     - 34.4 uA (ff_cold)
+     - at least 25 uA at ss_hot, at most 50 uA at ff_cold
+     - pump_load, extracted
+   * - Pump line, held at 7.6 and 8.4 V (Voc, Rout)
+     - 9.49 V, 59.9 kOhm (ss_cold)
+     - 11.46 V, 95.5 kOhm
+     - 11.08 V, 90.5 kOhm (ss_hot)
+     - 
+     - model bench, extracted pump
+   * - VCLK
+     - 1.90 V
+     - 
+     - 2.06 V
+     - at most 2.75 V
+     - clkdrv, schematic
    * - Divider ratio, code 9
-     - 0.14927 to 0.15003
-     - all
-     - within 0.5% of 0.14969
-   * - Ratio change, one MIM dielectric 10% high and the other 10% low
-     - 0.031%
-     - ff_cold
-     - at most 0.1%
-   * - Divider hold error over 70 us
-     - -2.5 mV at VOUT
-     - ss_hot
+     - 0.15031 (ff_cold)
+     - 0.15060
+     - 0.15086 (ss_cold)
+     - 0.14985 to 0.15135
+     - divider, schematic
+   * - Trip point of VOUT, comparator on TAP, code 9
+     - 7.944 V (ss_cold)
+     - 7.966 V
+     - 7.984 V (ff_cold)
+     - 
+     - model bench, schematic
+   * - Divider hold error (injection and drift, 57 us)
+     - 
+     - -0.5 mV
+     - -4.2 mV (ss_hot)
      - within 10 mV
+     - divider, schematic
+   * - Model against the transistors' mean
+     - 0.07% (ff_cold)
+     - 0.09%
+     - 0.12% (ss_hot)
+     - at most 1%
+     - model bench, model and schematic
 
-The trim range is about +14 to +17 mV, which covers at least 5.9 sigma of the
-offset at every corner. It is narrower than the plan's 23 mV because 15 steps
-of at most 1.5 mV above code 16 cannot reach 23 mV.
+Ratings held
+------------
 
-Not yet covered
----------------
+Every device stays within its rating over the whole run of hvgen, and of the
+pump benches, at every corner. The figures are the worst of the CI run.
 
-The pump is not drawn, so its open-loop and drive rows are met on the
-schematic only. The model, the OpenROAD flow of the controller and two of the
-planted faults are not built. ``signoff/pending`` lists each of them.
+.. list-table::
+   :header-rows: 1
+
+   * - Device and voltage
+     - Rating
+     - Worst, hvgen
+     - Worst, pump open loop (ss_hot)
+   * - g5v0d10v5, gate to source
+     - 5.5 V
+     - 4.51 V (ff_cold)
+     - 3.54 V
+   * - g5v0d10v5, drain to source and gate to drain
+     - 10.5 V
+     - 8.12 V
+     - 3.51 V
+   * - nfet_05v0_nvt, any two terminals
+     - 5.5 V
+     - 4.51 V
+     - 3.54 V
+   * - n+ diffusion or n-well above the substrate
+     - 11 V
+     - 8.67 V
+     - 10.39 V
+   * - MIM capacitor
+     - 5.0 V
+     - 3.63 V
+     - 4.39 V
+   * - 1.8 V devices of the analog blocks
+     - 1.95 V
+     - none left
+     - 
+   * - PMOS p+ forward bias over its own n-well
+     - 0.3 V
+     - 1.14 V during start-up, under 0.27 V in regulation
+     - 
+
+The last row is not met during the start-up, while the stage nodes are still
+out of order (``signoff/pending``). In regulation every pump junction stays
+under 0.27 V forward.
+
+Typical curves
+--------------
+
+.. image:: startup.png
+   :alt: VOUT at start-up and over 3 us of the hold, at ss_hot, tt and ff_cold
+
+.. image:: pump_current.png
+   :alt: pump current against VOUT at the four corners
+
+.. image:: offset.png
+   :alt: comparator trip point before and after trim, 120 samples
+
+.. image:: sweeps.png
+   :alt: mean output against supply and temperature from the model
+
+.. image:: yield.png
+   :alt: histogram of the mean output over 1000 model samples at tt
+
+.. image:: lakhv_pump_layout.png
+   :alt: layout of the pump
+
+``doc/plots.py`` makes the first three from the sign-off run of ``.ci/run`` on
+commit 16abd32 (``build/signoff/lakhv/spec``), the sweeps and the yield from
+the model (``python3 model/sweeps.py``, on the parameter table that
+``model/characterise.py`` made from the block benches), and
+``layout/plot_layout.py`` the layout. Over the table (tt, ss and ff, 2.7 to
+3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.029 V, and every
+one of its 1000-sample yield runs (seed 20261223, offset, ratio and
+comparator noise drawn, the noise an estimate from .noise) keeps all samples
+within 8.0 V +-2%. The sweeps scatter by a few millivolts from one point to
+the next because the mean over a 20 us hold depends on where the bursts fall. The pump current is the model bench's held points (7.6 and 8.4 V)
+and its start-up points, with every cycle running.
+
+Application notes
+-----------------
+
+An EEPROM program or erase pulse can start once READY is high, which is at the
+first decision above the trip point, at most 25.4 us after release (ss_cold).
+The figures above are for the hold from 40 us to 60 us after release. Keep the load within 40 pF and 10 uA. A larger capacitance lowers the
+ripple and slows the rise, and a larger current lowers the mean by about one
+droop (I / (5 MHz x C_L)) more than the budget allows.
+
+The divider holds its charge only as long as its TAP node does not leak. The
+divider bench with the comparator on TAP measures a drift of TAP of -15 mV/ms
+(referred to VOUT) at tt, -79 mV/ms at ss_hot, and -126 mV/ms at the fast,
+hot, low-supply crossing (``doc/crossings.rst``). A falling TAP reads the
+output low, so the regulated output rises by that rate. From the model's
+means and these rates, the output stays within 8.0 V +-2% for 2.3 ms at ss,
+2.7 V and 125 C, and for 1.0 ms at worst, at ff, 3.6 V and 125 C
+(``model/sweeps.py``, the drift extrapolated from the bench's 57 us hold). A
+longer pulse must restart the generator through RSTN, which takes 44 cycles
+of calibration and a new rise.
+
+Known limits
+------------
+
+If the comparator sticks with its decision below (EN high), the pump runs on
+every cycle and VOUT rises towards the open-loop voltage of the pump, 9.97 V at
+ss_hot and higher at the fast corners, beyond the 8.6 V row and, at ff_cold,
+towards the junction ratings. If it sticks above, the pump never runs and VOUT
+falls at 0.25 V/us under 10 uA. READY does not detect either case, so a
+system that needs it must watch VOUT itself.
+
+The trim range is about 13 mV either side of code 16, which covers 4.5 sigma of
+the offset measured at ss_hot and 7.6 sigma at the other corners. Every sample
+of the mismatch run trims within 2 mV.
+
+During the start-up a p+ junction of the pump is forward-biased by up to
+1.14 V for a few nanoseconds at a time. The simulator counts that current as
+delivered. In silicon it feeds the substrate PNP, so the rise may be somewhat
+slower than simulated.

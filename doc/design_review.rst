@@ -188,5 +188,9 @@ say extracted.
        divider-only ratio, so a model built on that ratio would miss.
      - model agreement at risk
      - The divider bench reads ``trip_vout`` from CMP on a slow ramp, and the
-       ratio trim was re-centred on the typical mean.
-     - divider ``trip_vout``; hvgen ``vout_mean`` at tt
+       ratio trim was re-centred on the typical mean, now at code 9 (8.003 V
+       at tt in the CI run of 16abd32). The model bench takes its trip voltage
+       the same way, at the trim code that its own search finds, and meets the
+       model's 1% row with 0.07 to 0.12% at the four corners in that run.
+     - divider ``trip_vout``; hvgen ``vout_mean`` at tt; model
+       ``model_agreement`` at every corner

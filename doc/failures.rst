@@ -254,3 +254,19 @@ Repeated time points (hvgen, ss_hot, CI)
    figures refused a time axis that did not increase. The supply data is
    written with twelve digits, and only time going backwards fails.
 
+
+Model
+-----
+
+Rise of 5 us against 14.6 us (model bench, tt)
+   With the pump taken as its held line (Voc - V) / Rout alone, the model gave
+   over 100 uA near 1 V, while the pump delivers 20 to 40 uA there because the
+   stage inverters need the stage nodes to have risen first. The model takes
+   the pump's current below 7.6 V from the pump's own start-up into 40 pF and
+   10 uA in the same block bench, and the held line above it. The rise is now
+   within 1 us of the transistors' at every corner.
+
+Trip point read with device bypass (model bench, tt)
+   The divider deck with ``bypass=1`` read the ratio 0.14% high and the closed
+   loop's mean 30 mV low, as in the whole-generator bench. Both decks run
+   without bypass.

@@ -17,7 +17,7 @@ import regulation  # noqa: E402
 # Each process runs at the corner whose logic supply goes with it; supply and temperature
 # are set over it with --at.
 PROCESS_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
-SUPPLIES = (2.7, 3.3, 3.6)
+SUPPLIES = (2.7, 3.6)
 TEMPERATURES = (-40, 27, 125)
 
 # TAP leaks noticeably only when hot, so the drift is taken at 125 C alone

@@ -119,7 +119,10 @@ class Trace:
 
 
 def simulate(parameters, cycles, threshold=None, noise=None, initial=0.0):
-    """Step the output one clock cycle at a time from the release of the pump.
+    """Step the output one clock cycle at a time from the release of the pump,
+    V[n] = V[n-1] + (e[n-L] I(V[n-1]) - I_load / f) / C_L, with e the comparator's decision at
+    a falling edge and L the latency. I is the held line (Voc - V) / Rout near regulation and
+    follows the start-up points below it.
 
     Cycle n starts at the rising edge n periods after release. threshold is the VOUT at
     which the comparator turns (trip plus offset unless given, one value or one a sample)

@@ -28,11 +28,11 @@ SWEEP_TEMP = np.arange(-40.0, 125.001, 5.0)
 
 # Mismatch spreads for the yield. The residual offset after the search lies between 0 and
 # one trim step: offset_after_mv of the trim bench over 30 samples a corner spans 0 to 0.95 mV.
-# The divider ratio's sigma over 30 samples of divider_ratio at tt is 0.038% of its mean.
+# The divider ratio over 30 samples of divider_ratio at tt has a sigma of 2.29e-5 on 0.15062.
 SAMPLES = 1000
 SEED = 20261223
 OFFSET_SPAN_MV = 0.95
-RATIO_SIGMA = 0.00038
+RATIO_SIGMA = 2.29e-5 / 0.15062
 
 
 class Grid:

@@ -7,8 +7,10 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
 import model as bench  # noqa: E402  benches/model.py
 import regulation  # noqa: E402
+import sweeps  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 F = 1 / regulation.PERIOD
@@ -302,3 +304,45 @@ def test_ratio_trim_of_the_whole_generator():
         bench.ratio_trim("title\n.param rtrim0=1 rtrim1=0 rtrim2=0\n.end\n")
     with pytest.raises(bench.BenchError):
         bench.ratio_trim("title\n.param rtrim0=1 rtrim1=0 rtrim2=2 rtrim3=1\n.end\n")
+
+
+# sweeps and the table's generator
+
+
+@pytest.mark.parametrize("mean, drift, hold", [(8.05, -100.0, 1.1), (8.05, 100.0, 2.1),
+                                               (7.95, -100.0, 2.1), (7.95, 100.0, 1.1)])
+def test_longest_hold_follows_the_sign_of_the_drift(mean, drift, hold):
+    # TAP falling at 100 mV/ms referred to VOUT raises the output by as much
+    assert sweeps.longest_hold(mean, drift) == pytest.approx(hold)
+
+
+def test_longest_hold_outside_the_band_is_zero():
+    assert sweeps.longest_hold(8.2, -10.0) == 0.0
+    assert sweeps.longest_hold(8.0, 0.0) == math.inf
+
+
+def test_grid_interpolates_and_needs_every_point():
+    rows = regulation.read_table(CASES / "parameters_ok.csv")
+    corners = []
+    for vdd, temp, voc in [(2.7, -40, 10.0), (2.7, 125, 11.0), (3.6, -40, 12.0), (3.6, 125, 13.0)]:
+        corners.append(dict(rows[0], vdd=vdd, temp=temp, voc=voc))
+    grid = sweeps.Grid(corners)
+    assert grid.row(3.15, 42.5)["voc"] == pytest.approx(11.5)
+    with pytest.raises(regulation.ModelError):
+        sweeps.Grid(corners[:3])
+
+
+def test_yield_draws_are_repeatable():
+    row = regulation.read_table(CASES / "parameters_ok.csv")[0]
+    first = sweeps.yield_at(row, np.random.default_rng(sweeps.SEED), samples=20)
+    second = sweeps.yield_at(row, np.random.default_rng(sweeps.SEED), samples=20)
+    assert np.array_equal(first, second)
+    assert np.all(np.abs(first - 8.0) < 0.16)
+
+
+def test_characterise_reads_the_last_value(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("voc = 11.0\nvoc = 11.5\nrout_kohm = 95\n")
+    assert characterise.values(log, ["voc", "rout_kohm"]) == {"voc": 11.5, "rout_kohm": 95.0}
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.values(log, ["voc", "trip_vout"])

@@ -16,26 +16,28 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 6790088 (`build/signoff/lakhv/report.json` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. The model is not built yet.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 16abd32 (`build/signoff/lakhv/spec/values.csv` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
 | Row of the specification | Limit | Result | Where | From |
 |---|---|---|---|---|
 | Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all | schematic, extracted pump |
-| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.983 to 8.008 V (7.995 V at tt) | ss_hot to ff_cold | schematic, extracted pump |
-| Output ripple over the hold, peak to peak | at most 0.4 V | 0.200 to 0.252 V | worst ss_hot | schematic, extracted pump |
-| Highest output, first overshoot included | at most 8.6 V | 8.133 V | ff_cold | schematic, extracted pump |
+| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.966 to 8.015 V (8.003 V at tt) | ss_cold to ff_cold | schematic, extracted pump |
+| Output ripple over the hold, peak to peak | at most 0.4 V | 0.200 to 0.248 V | worst ss_hot | schematic, extracted pump |
+| Highest output, first overshoot included | at most 8.6 V | 8.122 V | ff_cold | schematic, extracted pump |
 | Rise from release to within 2% of the mean | at most 40 us | 11.6 us | ss_hot | schematic, extracted pump |
-| Supply current in regulation | at most 220 uA | 109.4 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
-| Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.09 mV | worst of 120 | schematic |
-| Comparator offset before trim (printed) | | up to 5.34 mV | all | schematic |
+| Supply current in regulation | at most 220 uA | 109.3 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
+| Comparator offset after trim, 30 samples a corner | at most 2 mV | 0.95 mV | worst of 120 | schematic |
+| Comparator offset before trim (printed) | | up to 8.49 mV | ss_hot | schematic |
 | Pump open loop under 10 uA | at least 9.5 V | 9.971 V, top node 10.39 V | ss_hot | extracted |
 | Pump current into 8.0 V (stretch) | at least 25 uA | 33.7 uA | ss_hot | extracted |
 | Bias start-up | at most 5 us | 0.07 us | worst | schematic |
+| Model against transistors | at most 1% | 0.07 to 0.12% | every corner | model, schematic and extracted pump |
 | Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | RTL |
-| Model against transistors | at most 1% | not built | | |
-| OpenROAD flow of the controller | no violation, no negative slack | not built | | |
+| OpenROAD flow of the controller: violations | 0 | 0 | sky130hd | routed layout |
+| Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.77 ns, 0.245 ns | | routed, extracted |
+| Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.98 ns, 0.117 ns | | routed, extracted |
 
-The trim step over 30 samples has a mean of 0.92 to 1.00 mV and a sigma of 0.09 to 0.14 mV at the four corners, so its mean plus 4.5 sigma is at most 1.00 + 4.5 x 0.14 = 1.63 mV, taking the worst mean and the worst sigma together (they need not fall at the same corner), against 1.5 mV. The per-corner pairs are in the run's report. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. Every p+ junction of the pump stays under 0.27 V forward while VOUT is held at 8.0 V, but reaches 1.14 V during the start-up, which is listed in `signoff/pending`. Crossings of the ranges are in `doc/crossings.rst`.
+The trim step over 30 samples has a mean of 0.85 to 0.89 mV and a sigma of 0.06 to 0.10 mV at the four corners, so its mean plus 4.5 sigma is 1.14 to 1.31 mV (worst at ss_cold), within 1.5 mV at every corner. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. Every p+ junction of the pump stays under 0.27 V forward while VOUT is held at 8.0 V, but reaches 1.14 V during the start-up, which is listed in `signoff/pending`. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ![Layout of the pump](doc/lakhv_pump_layout.png)
 
@@ -61,7 +63,7 @@ make typ     # the whole generator at 3.3 V and 27 C: reset, calibration, 40 pF 
 make test    # unit tests and the whole sign-off, as CI runs them
 ```
 
-`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make model` is not built yet and says so.
+`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER optional, tt by default) runs the block benches at that point and prints the model's mean, ripple and rise. `make flow` runs the controller through the stock OpenROAD flow in `build/flow`. `python3 model/characterise.py` makes the model's parameter table `model/parameters.csv`, and `python3 model/sweeps.py` the supply and temperature sweeps, the 1000-sample yield and the longest hold at 125 C. `doc/plots.py` makes the datasheet's curves.
 
 The project needs ngspice (with the d_cosim code model and its Icarus bridge), Yosys (with read_slang), Icarus Verilog, KLayout's Python module, Magic and Netgen, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -78,13 +80,15 @@ The project needs ngspice (with the d_cosim code model and its Icarus bridge), Y
 | divider, divider_ratio, divider_skew | divider with the comparator on TAP through reset, a slow ramp and a 57 us hold; the same ramp only, for the 30 mismatch samples; the two MIM dielectrics skewed 10% in opposite directions | ratio, trip_vout, hold_error_mv, drift_mv_per_ms, skew_pct |
 | bias_start, comp_delay, comp_noise | comparator bias start-up for 1 us and 100 us ramps, decision delay, preamplifier noise from .noise (an estimate) | settle_us, delay_ns, vnoise_uv |
 | logic | the controller's self-checking Icarus bench with its reset test | failures, unknown_outputs |
+| model | block benches at the corner (pump held at 7.6 and 8.4 V, divider trip with the comparator on TAP, trim search, decision delay), the cycle model, and a closed loop of the four analog blocks without the controller to compare it with | model_mean, model_ripple, model_rise_us, transistor_mean, error_pct |
+| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`), slow and fast Liberty, 5% derate | violations, setup and hold slack at each corner |
 
 The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 device, the largest voltage between two terminals of every native and of every 1.8 V device, the largest n+ diffusion or n-well voltage above the substrate, the largest voltage across every MIM and the largest forward bias of any PMOS p+ diffusion over its own n-well, over the whole run. `benches/stress.py` writes them from the netlists into `build/stress/`.
 
 `signoff/lakhv_pump.toml` (kind analog) signs off the drawn pump alone: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and the open-loop row on the extracted netlist. `signoff/lakhv.toml` gives the pump its layout key, so every bench there simulates the extracted pump.
 
-Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`).
+Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`). That last fault moves the model's pump line at ss_hot from Voc 11.08 V and Rout 90.5 kOhm to 13.20 V and 177.8 kOhm (bench model_point on a patched copy, `model/README.md`).
 
 ## CPU time
 
-In the CI run above, on an 8-core machine, `make test` took 1365 s of wall time and 90.8 CPU minutes (printed by `.ci/run`), against a budget of 150. The whole-generator run hvgen took 12.9 CPU minutes at tt with the controller as transistors, and 4.6, 5.5 and 5.4 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. One trim sample takes about 8 CPU seconds. At tt the co-simulated run gave a mean 4.2 mV above the full transistor run (`signoff/pending`).
+In the CI run above, on an 8-core machine that was also running a 2-core characterisation job, `make test` took 2949 s of wall time and 178.4 CPU minutes (printed by `.ci/run`), over the budget of 150 (`signoff/pending`). The whole-generator run hvgen took 29.0 CPU minutes at tt with the controller as transistors, and 8.3, 10.1 and 9.5 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. The model bench took 7.5 to 8.9 minutes a corner and the flow about 2. Alone on the machine, hvgen took 18.7 CPU minutes at tt and 6.5 co-simulated. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).
