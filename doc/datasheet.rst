@@ -191,7 +191,8 @@ In run, the pump's output transfer happens while CLK is high, the comparator
 latches on the falling edge, and its decision runs or skips the very next
 cycle. The ripple is therefore one step plus the droop of one skipped cycle. A
 skipped cycle leaves PHI2 high and PHI1 low, so the idle pump sees no edge.
-Release comes 10.05 us after the supply ramp ends.
+Release comes about 9 us after RSTN rises (10.05 us from the start of the 1 us supply
+ramp in the benches).
 
 Electrical characteristics
 --------------------------
