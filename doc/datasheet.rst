@@ -402,7 +402,7 @@ commit 16abd32 (``build/signoff/lakhv/spec``), the sweeps and the yield from
 the model (``python3 model/sweeps.py``, on the parameter table that
 ``model/characterise.py`` made from the block benches), and
 ``layout/plot_layout.py`` the layout. Over the table (tt, ss and ff, 2.7 to
-3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.029 V, and every
+3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.032 V, and every
 one of its 1000-sample yield runs (seed 20261223, offset, ratio and
 comparator noise drawn, the noise an estimate from .noise) keeps all samples
 within 8.0 V +-2%. The sweeps scatter by a few millivolts from one point to

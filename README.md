@@ -91,4 +91,4 @@ Four planted faults are run by `signoff run` on a copy of the project: a divider
 
 ## CPU time
 
-In the CI run above, on an 8-core machine that was also running a 2-core characterisation job, `make test` took 2949 s of wall time and 178.4 CPU minutes (printed by `.ci/run`), over the budget of 150 (`signoff/pending`). The whole-generator run hvgen took 29.0 CPU minutes at tt with the controller as transistors, and 8.3, 10.1 and 9.5 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. The model bench took 7.5 to 8.9 minutes a corner and the flow about 2. Alone on the machine, hvgen took 18.7 CPU minutes at tt and 6.5 co-simulated. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).
+In the CI run above, on an 8-core machine that was also running a 2-core characterisation job, `make test` took 2949 s of wall time and 178.4 CPU minutes (printed by `.ci/run`), over the budget of 150 (`signoff/pending`). The whole-generator run hvgen took 29.0 CPU minutes at tt with the controller as transistors, and 8.3, 10.1 and 9.5 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. The model bench took 7.5 to 8.9 minutes a corner and the flow about 2. In single `signoff sim` runs on the same machine, with fewer other jobs running, hvgen took 18.7 CPU minutes at tt and 6.5 co-simulated. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).
