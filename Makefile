@@ -64,12 +64,15 @@ layout: build/layout/lakhv_pump.gds
 build/layout/lakhv_pump.gds: layout/lakhv_pump.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/lakhv_pump.py
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+# Each block's shortest bench at the crossings of the specification's ranges, and PEN against
+# the clock driver's latch at release with the fastest logic, outside CI
 CROSS_BENCHES := clkdrv pump_load divider comp_delay bias_start
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_3v6
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_cold --at vdd=2.7 --at temp=125 --out build/crossings/ff_hot_2v7
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_rc_low,ff_rc_high --out build/crossings/passives
+	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --out build/crossings/release
+	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --at vdd=2.7 --out build/crossings/release_2v7
 
 # the controller through the stock OpenROAD flow in build/flow, printing violations and slacks
 flow:

@@ -46,7 +46,9 @@ BCLAMP vout 0 I = max(v(vout) - v(level), 0) / 1k
 
 * gear without device bypass, as in the closed loop
 .options method=gear klu
-.tran 0.5n {tstop} uic
+* Steps of at most 2 ns. The edges still get the simulator's own short steps; against 0.5 ns
+* the delivered current moved 0.14% and every stress figure under 2 mV, at half the CPU.
+.tran 2n {tstop} uic
 
 * Start-up, first crossings of each level. Between two levels the pump's current is the
 * charge of the 40 pF plus the sink.

@@ -54,7 +54,8 @@ Xckb ck ckb VDD VSS lakhv_clkdrv_inv wn=2 wp=4
 Xenb penh ENB VDD VSS lakhv_clkdrv_inv wn=2 wp=4
 
 * latch clock, late enough that the gated phases never see a latch output move
-* minimum inverters
+* minimum inverters, and no more: PEN leaves the controller on the same rising edge and must
+* reach the latch after it closes, which it does by 0.21 ns at ff, -40 C, VDD 2.7 V (bench release)
 Xd1 ck k1 VDD VSS lakhv_clkdrv_inv
 Xd2 k1 k2 VDD VSS lakhv_clkdrv_inv
 Xd3 k2 k3 VDD VSS lakhv_clkdrv_inv

@@ -9,7 +9,10 @@ layout, every other block the schematic. The divider, comp_delay and
 bias_start figures are from a later run at the typical ratio code 9, with the
 comparator's trim units at 2 x 16 um (``signoff sim benches/crossings.toml
 divider comp_delay bias_start``). The others are from the first run, before
-those two changes, which do not reach the clock driver or the pump.
+those two changes, which do not reach the clock driver or the pump, and with
+the pump benches stepping at most 0.5 ns; at 2 ns, as now, the current into
+8.0 V at tt moved by 0.14% and every stress figure by under 2 mV
+(``signoff sim signoff/lakhv.toml pump_load --corner tt``, both step sizes).
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +95,41 @@ row, which the specification sets at ss_hot only.
 The divider holds within 6.2 mV at the fast, hot, low-supply crossing. Its
 drift there means the longest hold within 2% (160 mV at VOUT) is about 1.2 ms
 at 125 C, less the mean's own offset from 8.0 V.
+
+PEN at release
+--------------
+
+PEN leaves the controller on a rising edge of CLK, and the clock driver's latch
+on EN and PEN closes five inverter delays after the same edge, so with fast
+logic PEN could pass the latch within the cycle that launched it and give one
+shortened first phase. The bench ``release`` (``benches/release.sp``, in
+``make crossings``) runs the whole generator with the controller as the kit's
+transistors and the pump extracted, to 0.9 us past release, and measures the
+time from the latch closing to its input rising, both at half swing. The worst
+case is the fastest logic against the slowest latch clock: fast process, -40 C,
+VDDL 1.95 V and VDD 2.7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench release)
+     - ff, -40 C, 3.6 V
+     - ff, -40 C, 2.7 V
+   * - CLK to PEN at half VDDL
+     - 0.56 ns
+     - 0.54 ns
+   * - latch closed before its input rose (hold margin)
+     - 0.29 ns
+     - 0.21 ns
+   * - first PHI1 pulse, and the second
+     - 99.4, 99.4 ns
+     - 99.2, 99.2 ns
+   * - release edge to the first PHI1 rise
+     - 202.4 ns
+     - 203.0 ns
+
+PEN is held off until the next low half of CLK at both points, so the first
+phase is a whole one, a cycle after the release edge. Mismatch was not run on
+this bench. Were the margin lost, PEN would pass the latch during the CLK-high
+half of the release edge and the first PHI1 pulse would be shorter than half a
+cycle; that case was not simulated.

@@ -1,0 +1,80 @@
+release: PEN at the release edge against the clock driver's latch, controller as kit transistors
+
+* PEN leaves the controller on a rising edge of CLK, and the clock driver's latch on EN and
+* PEN closes a few inverter delays after that same edge. This bench measures that race on
+* the whole generator, up to 0.9 us after release: the hold margin is the time from the latch
+* closing to the latch's input rising, both at half swing, and the first PHI1 pulse must be
+* a whole one. Sources as in hvgen.sp.
+
+.param tramp=1u
+.param tperiod=200n
+
+Vvdd VDD 0 pwl(0 0 {tramp} {vdd})
+Vvddl VDDL 0 pwl(0 0 {tramp} {vddl})
+Vvss VSS 0 0
+Vref VREFS 0 pwl(0 0 {tramp} 1.2)
+Rref VREFS VREF 500
+Vclk CLKS 0 pulse(0 {vddl} {tramp+50n} 1n 1n {tperiod/2-1n} {tperiod})
+Rclk CLKS CLK 100
+Vrstn RSTNS 0 pwl(0 0 {tramp} 0 {tramp+1n} {vddl})
+Rrstn RSTNS RSTN 100
+
+.param rtrim0=1 rtrim1=0 rtrim2=0 rtrim3=1
+Vrt0 RTRIM0 0 {rtrim0*vdd}
+Vrt1 RTRIM1 0 {rtrim1*vdd}
+Vrt2 RTRIM2 0 {rtrim2*vdd}
+Vrt3 RTRIM3 0 {rtrim3*vdd}
+
+XDUT VDD VDDL VSS CLK RSTN VREF RTRIM0 RTRIM1 RTRIM2 RTRIM3 VOUT READY lakhv
+
+Cload VOUT 0 40p
+Bload VOUT 0 I = 10u*min(max(v(VOUT), 0), 1)
+Cready READY 0 20f
+
+.include $ROOT/circuits/lakhv.spice
+
+.save v(CLK) v(VDD) v(VDDL) v(xdut.pen) v(xdut.xclkdrv.ckdb) v(xdut.xclkdrv.req)
+.save v(xdut.xclkdrv.runa) v(xdut.PHI1)
+
+.options method=gear klu
+.tran 5n 11u uic
+
+.control
+set num_threads=1
+run
+
+meas tran vdd_run find v(VDD) at=9u
+meas tran vddl_run find v(VDDL) at=9u
+let half = 0.5*vdd_run
+let half_l = 0.5*vddl_run
+
+* the release edge: PEN at half VDDL, and the CLK edge just before it
+meas tran t_pen when v(xdut.pen)=$&half_l rise=1
+let t_before = t_pen - 100n
+meas tran t_clk when v(CLK)=$&half_l rise=1 td=$&t_before
+meas tran t_close when v(xdut.xclkdrv.ckdb)=$&half fall=1 td=$&t_before
+meas tran t_req when v(xdut.xclkdrv.req)=$&half rise=1 td=$&t_before
+meas tran t_run when v(xdut.xclkdrv.runa)=$&half rise=1 td=$&t_before
+let pen_delay_ns = 1e9*(t_pen - t_clk)
+let hold_margin_ns = 1e9*(t_req - t_close)
+let run_delay_ns = 1e9*(t_run - t_clk)
+echo "pen_delay_ns = $&pen_delay_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
+echo "run_delay_ns = $&run_delay_ns"
+
+* the first PHI1 pulse after release, against the next one
+meas tran phi1_max max v(xdut.PHI1) from=$&t_pen to=11u
+let half_phi = 0.5*phi1_max
+meas tran t_p1r when v(xdut.PHI1)=$&half_phi rise=1 td=$&t_pen
+meas tran t_p1f when v(xdut.PHI1)=$&half_phi fall=1 td=$&t_p1r
+meas tran t_p2r when v(xdut.PHI1)=$&half_phi rise=2 td=$&t_pen
+meas tran t_p2f when v(xdut.PHI1)=$&half_phi fall=2 td=$&t_pen
+let first_phase_ns = 1e9*(t_p1f - t_p1r)
+let second_phase_ns = 1e9*(t_p2f - t_p2r)
+let first_phase_delay_ns = 1e9*(t_p1r - t_clk)
+echo "first_phase_ns = $&first_phase_ns"
+echo "second_phase_ns = $&second_phase_ns"
+echo "first_phase_delay_ns = $&first_phase_delay_ns"
+.endc
+
+.end
