@@ -28,7 +28,7 @@ Where the figures come from
 ---------------------------
 
 Unless a row says otherwise, a figure is from the whole sign-off run of
-``.ci/run`` on commit 16abd32 (``make test``), at the four corners of the
+``.ci/run`` on commit 596f5d5 (``make test``), at the four corners of the
 specification:
 
 .. list-table::
@@ -284,19 +284,19 @@ from the whole-generator bench (hvgen) unless it says otherwise.
    * - Pump open loop under 10 uA
      - 
      - 
-     - 9.971 V, top node 10.39 V
+     - 9.969 V, top node 10.38 V
      - at least 9.5 V at ss_hot
      - pump_open, extracted
    * - Pump current into 8.0 V
      - 33.7 uA (ss_hot)
      - 
-     - 34.4 uA (ff_cold)
+     - 34.5 uA (ff_cold)
      - at least 25 uA at ss_hot, at most 50 uA at ff_cold
      - pump_load, extracted
    * - Pump line, held at 7.6 and 8.4 V (Voc, Rout)
-     - 9.49 V, 59.9 kOhm (ss_cold)
-     - 11.46 V, 95.5 kOhm
-     - 11.08 V, 90.5 kOhm (ss_hot)
+     - 9.46 V, 61.0 kOhm (ss_cold)
+     - 11.51 V, 99.4 kOhm
+     - 11.51 V, 99.4 kOhm (tt); 10.99 V, 90.1 kOhm at ss_hot
      - 
      - model bench, extracted pump
    * - VCLK
@@ -324,9 +324,9 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - within 10 mV
      - divider, schematic
    * - Model against the transistors' mean
-     - 0.07% (ff_cold)
-     - 0.09%
-     - 0.12% (ss_hot)
+     - 0.02% (ss_hot)
+     - 0.03%
+     - 0.09% (ss_cold)
      - at most 1%
      - model bench, model and schematic
 
@@ -358,7 +358,7 @@ pump benches, at every corner. The figures are the worst of the CI run.
    * - n+ diffusion or n-well above the substrate
      - 11 V
      - 8.67 V
-     - 10.39 V
+     - 10.38 V
    * - MIM capacitor
      - 5.0 V
      - 3.63 V
@@ -398,11 +398,11 @@ Typical curves
    :alt: layout of the pump
 
 ``doc/plots.py`` makes the first three from the sign-off run of ``.ci/run`` on
-commit 16abd32 (``build/signoff/lakhv/spec``), the sweeps and the yield from
+commit 596f5d5 (``build/signoff/lakhv/spec``), the sweeps and the yield from
 the model (``python3 model/sweeps.py``, on the parameter table that
 ``model/characterise.py`` made from the block benches), and
 ``layout/plot_layout.py`` the layout. Over the table (tt, ss and ff, 2.7 to
-3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.032 V, and every
+3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.031 V, and every
 one of its 1000-sample yield runs (seed 20261223, offset, ratio and
 comparator noise drawn, the noise an estimate from .noise) keeps all samples
 within 8.0 V +-2%. The sweeps scatter by a few millivolts from one point to
@@ -423,7 +423,7 @@ divider bench with the comparator on TAP measures a drift of TAP of -15 mV/ms
 (referred to VOUT) at tt, -79 mV/ms at ss_hot, and -126 mV/ms at the fast,
 hot, low-supply crossing (``doc/crossings.rst``). A falling TAP reads the
 output low, so the regulated output rises by that rate. From the model's
-means and these rates, the output stays within 8.0 V +-2% for 2.3 ms at ss,
+means and these rates, the output stays within 8.0 V +-2% for 2.2 ms at ss,
 2.7 V and 125 C, and for 1.0 ms at worst, at ff, 3.6 V and 125 C
 (``model/sweeps.py``, the drift extrapolated from the bench's 57 us hold). A
 longer pulse must restart the generator through RSTN, which takes 44 cycles

@@ -152,7 +152,9 @@ say extracted.
        without ``--at ctrl_cosim=1``) give a mean of 8.00288 V with the
        controller's transistors and 8.00401 V co-simulated over the 20 us hold
        (1.1 mV apart), and 8.00372 V against 8.00405 V over 120 us. The runs
-       took 53.1 and 18.0 CPU minutes.
+       took 53.1 and 18.0 CPU minutes. The pump benches step at most 2 ns
+       (half their CPU at 0.5 ns). The clean-clone CI run of 596f5d5, held to
+       two cores, took 133.7 CPU minutes and 72 minutes of wall time.
      - CPU figures of hvgen (``cpu_min``) and of the whole CI in the README
    * - F4
      - XS5's p+ source conducted into its n-well at every transfer, 6.6 uA of
@@ -189,8 +191,8 @@ say extracted.
      - model agreement at risk
      - The divider bench reads ``trip_vout`` from CMP on a slow ramp, and the
        ratio trim was re-centred on the typical mean, now at code 9 (8.003 V
-       at tt in the CI run of 16abd32). The model bench takes its trip voltage
+       at tt in the CI run of 596f5d5). The model bench takes its trip voltage
        the same way, at the trim code that its own search finds, and meets the
-       model's 1% row with 0.07 to 0.12% at the four corners in that run.
+       model's 1% row with 0.02 to 0.09% at the four corners in that run.
      - divider ``trip_vout``; hvgen ``vout_mean`` at tt; model
        ``model_agreement`` at every corner

@@ -16,7 +16,7 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 16abd32 (`build/signoff/lakhv/spec/values.csv` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 596f5d5 (`build/signoff/lakhv/spec/values.csv` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
 | Row of the specification | Limit | Result | Where | From |
 |---|---|---|---|---|
@@ -28,10 +28,10 @@ The figures below come from the whole sign-off run of `.ci/run` in a fresh clone
 | Supply current in regulation | at most 220 uA | 109.3 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
 | Comparator offset after trim, 30 samples a corner | at most 2 mV | 0.95 mV | worst of 120 | schematic |
 | Comparator offset before trim (printed) | | up to 8.49 mV | ss_hot | schematic |
-| Pump open loop under 10 uA | at least 9.5 V | 9.971 V, top node 10.39 V | ss_hot | extracted |
+| Pump open loop under 10 uA | at least 9.5 V | 9.969 V, top node 10.38 V | ss_hot | extracted |
 | Pump current into 8.0 V (stretch) | at least 25 uA | 33.7 uA | ss_hot | extracted |
 | Bias start-up | at most 5 us | 0.07 us | worst | schematic |
-| Model against transistors | at most 1% | 0.07 to 0.12% | every corner | model, schematic and extracted pump |
+| Model against transistors | at most 1% | 0.02 to 0.09% | every corner | model, schematic and extracted pump |
 | Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | RTL |
 | OpenROAD flow of the controller: violations | 0 | 0 | sky130hd | routed layout |
 | Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.77 ns, 0.245 ns | | routed, extracted |
@@ -63,7 +63,7 @@ make typ     # the whole generator at 3.3 V and 27 C: reset, calibration, 40 pF 
 make test    # unit tests and the whole sign-off, as CI runs them
 ```
 
-`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`doc/crossings.rst`). `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER optional, tt by default) runs the block benches at that point and prints the model's mean, ripple and rise. `make flow` runs the controller through the stock OpenROAD flow in `build/flow`. `python3 model/characterise.py` makes the model's parameter table `model/parameters.csv`, and `python3 model/sweeps.py` the supply and temperature sweeps, the 1000-sample yield and the longest hold at 125 C. `doc/plots.py` makes the datasheet's curves.
+`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, and the bench `release`, which times PEN against the clock driver's latch at release with the fastest logic (`doc/crossings.rst`). `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER optional, tt by default) runs the block benches at that point and prints the model's mean, ripple and rise. `make flow` runs the controller through the stock OpenROAD flow in `build/flow`. `python3 model/characterise.py` makes the model's parameter table `model/parameters.csv`, and `python3 model/sweeps.py` the supply and temperature sweeps, the 1000-sample yield and the longest hold at 125 C. `doc/plots.py` makes the datasheet's curves.
 
 The project needs ngspice (with the d_cosim code model and its Icarus bridge), Yosys (with read_slang), Icarus Verilog, KLayout's Python module, Magic and Netgen, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -87,8 +87,25 @@ The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 dev
 
 `signoff/lakhv_pump.toml` (kind analog) signs off the drawn pump alone: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and the open-loop row on the extracted netlist. `signoff/lakhv.toml` gives the pump its layout key, so every bench there simulates the extracted pump.
 
-Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`). That last fault moves the model's pump line at ss_hot from Voc 11.08 V and Rout 90.5 kOhm to 13.20 V and 177.8 kOhm (bench model_point on a patched copy, `model/README.md`).
+Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`). That last fault moves the model's pump line at ss_hot from Voc 10.99 V and Rout 90.1 kOhm to 13.06 V and 177.5 kOhm (bench model_point on a patched copy, `model/README.md`).
 
 ## CPU time
 
-In the CI run above, on an 8-core machine that was also running a 2-core characterisation job, `make test` took 2949 s of wall time and 178.4 CPU minutes (printed by `.ci/run`), over the budget of 150 (`signoff/pending`). The whole-generator run hvgen took 29.0 CPU minutes at tt with the controller as transistors, and 8.3, 10.1 and 9.5 minutes at ss_hot, ss_cold and ff_cold with the controller co-simulated. The model bench took 7.5 to 8.9 minutes a corner and the flow about 2. In single `signoff sim` runs on the same machine, with fewer other jobs running, hvgen took 18.7 CPU minutes at tt and 6.5 co-simulated. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).
+In the CI run above, `.ci/run` ran in a fresh clone held to two cores of an 8-core machine (`taskset -c 0,1`), as on a two-core CI machine. `make test` took 4312 s of wall time and 133.7 CPU minutes (printed by `.ci/run`), within the budget of 150.
+
+| Part of `make test` | CPU minutes |
+|---|---|
+| hvgen at tt, controller as transistors | 27.5 |
+| hvgen at ss_hot, ss_cold, ff_cold, controller co-simulated | 9.0, 10.7, 7.8 |
+| model, four corners | 22.2 (5.0 to 6.2 a corner) |
+| trim, 120 mismatch samples | 20.8 |
+| pump_load, four corners | 6.6 |
+| divider, divider_ratio, divider_skew | 4.3, 4.3, 1.6 |
+| clkdrv | 3.5 |
+| flow | 2.3 |
+| pump_open (ss_hot) | 2.0 |
+| comp_delay, bias_start, comp_noise | 0.7 |
+| lakhv_pump configuration: DRC, LVS, extraction, pump_open and its fault | about 5.2 |
+| faults of lakhv, unit tests and build | the rest, about 5 |
+
+hvgen and model print their own `cpu_min`. The other figures are the spans of each bench's run folders, with one simulation a core, so they are wall time and include a little waiting. The pump benches step at most 2 ns, which halved their CPU against 0.5 ns for 0.14% in the pump's current (`doc/crossings.rst`). CPU time on this machine varies with the load of its host: hvgen at tt took 18.7 to 29.0 CPU minutes in single runs and CI runs. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).
