@@ -46,8 +46,10 @@ BCLAMP vout 0 I = max(v(vout) - v(level), 0) / 1k
 
 * gear without device bypass, as in the closed loop
 .options method=gear klu
-* Steps of at most 2 ns. The edges still get the simulator's own short steps; against 0.5 ns
-* the delivered current moved 0.14% and every stress figure under 2 mV, at half the CPU.
+* Steps of at most 2 ns, as in pump_load; the edges still get the simulator's own short steps.
+* Against 0.5 ns (CI runs of 16abd32 and 596f5d5) Voc moved under 1% and Rout up to 4.1% at the
+* four corners, since Rout is 0.8 V over the difference of two held currents; the held pump
+* took about 1.2 CPU minutes against 2.
 .tran 2n {tstop} uic
 
 * Start-up, first crossings of each level. Between two levels the pump's current is the

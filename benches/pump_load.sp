@@ -27,8 +27,10 @@ VHOLD vh 0 pwl(0 0 2u 0 22u 8.0 40u 8.0 41u 8.4 55u 8.4 56u 7.6 70.2u 7.6)
 + v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.g4) v(xpump.g5) v(xpump.go)
 + v(xpump.m2) v(xpump.m3) v(xpump.m4) v(xpump.m5)
 
-* Steps of at most 2 ns. The edges still get the simulator's own short steps; against 0.5 ns
-* the delivered current moved 0.14% and every stress figure under 2 mV, at half the CPU.
+* Steps of at most 2 ns. The edges still get the simulator's own short steps. Against 0.5 ns
+* the delivered current moved 0.14% and every stress figure under 2 mV at tt (99 against 180
+* CPU seconds); in the CI runs of 16abd32 and 596f5d5 the current moved under 0.1% at ss_hot
+* and ff_cold and every stress figure under 8 mV at the four corners.
 .tran 2n 70.2u uic
 
 .control

@@ -28,8 +28,9 @@ BLOAD vout 0 i = 10u*min(max(v(vout), 0), 1)
 + v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.g4) v(xpump.g5) v(xpump.go)
 + v(xpump.m2) v(xpump.m3) v(xpump.m4) v(xpump.m5)
 
-* Steps of at most 2 ns. The edges still get the simulator's own short steps; against 0.5 ns
-* the open-loop output moved 2.4 mV at ss_hot and every stress figure under 2 mV, at half the CPU.
+* Steps of at most 2 ns. The edges still get the simulator's own short steps. Against 0.5 ns
+* the open-loop output moved 2.4 mV at ss_hot and every stress figure under 3 mV (123 against
+* 236 CPU seconds, measured on pump_open of signoff/lakhv.toml, whose deck this one follows).
 .tran 2n 100u uic
 
 .control

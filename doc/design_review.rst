@@ -152,8 +152,8 @@ say extracted.
        without ``--at ctrl_cosim=1``) give a mean of 8.00288 V with the
        controller's transistors and 8.00401 V co-simulated over the 20 us hold
        (1.1 mV apart), and 8.00372 V against 8.00405 V over 120 us. The runs
-       took 53.1 and 18.0 CPU minutes. The pump benches step at most 2 ns
-       (half their CPU at 0.5 ns). The clean-clone CI run of 596f5d5, held to
+       took 53.1 and 18.0 CPU minutes. The pump benches step at most 2 ns,
+       which takes about half the CPU of 0.5 ns. The clean-clone CI run of 596f5d5, held to
        two cores, took 133.7 CPU minutes and 72 minutes of wall time.
      - CPU figures of hvgen (``cpu_min``) and of the whole CI in the README
    * - F4

@@ -258,8 +258,9 @@ CI over its CPU budget (clean-clone CI of 16abd32)
    The whole run took 178.4 CPU minutes against 150. The pump benches stepped
    at most 0.5 ns over 70 to 100 us, so pump_load, pump_open and the model's
    held pump spent most of their time on steps that the edges did not need.
-   At 2 ns they take half the CPU, with the delivered current 0.14% and every
-   stress figure under 2 mV from the 0.5 ns run (pump_load, tt). The CI run of
+   At 2 ns they take about half the CPU, with the delivered current 0.14% and
+   every stress figure under 2 mV from the 0.5 ns run (pump_load, tt; under
+   8 mV at the other corners). The CI run of
    596f5d5, held to two cores, took 133.7 CPU minutes.
 
 
