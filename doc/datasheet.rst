@@ -369,12 +369,13 @@ pump benches, at every corner. The figures are the worst of the CI run.
      - 
    * - PMOS p+ forward bias over its own n-well
      - 0.3 V
-     - 1.14 V during start-up, under 0.27 V in regulation
+     - 1.14 V during start-up, 0.39 to 0.48 V in regulation (extracted)
      - 
 
-The last row is not met during the start-up, while the stage nodes are still
-out of order (``signoff/pending``). In regulation every pump junction stays
-under 0.27 V forward.
+The last row is not met (``signoff/pending``). During the start-up, while the
+stage nodes are still out of order, a junction of the extracted pump reaches
+1.14 V forward. In regulation the extracted pump still reaches 0.39 to 0.48 V
+(XP1, and XMO at ss_hot), where the schematic stays under 0.27 V.
 
 Typical curves
 --------------

@@ -162,8 +162,9 @@ say extracted.
      - drive lower in silicon than simulated
      - XS5's well is switched to the higher of n4 and n5, XMO's well holds the
        peak of n5 on a MIM, and each switch gate is bootstrapped to the next
-       stage node. The body current is under 1 nA, and every p+ junction stays
-       under 0.27 V while VOUT is held at 8.0 V. During start-up, while the
+       stage node. The body current is under 1 nA, and on the schematic every
+       p+ junction stays under 0.27 V while VOUT is held at 8.0 V (the
+       extracted pump reaches 0.39 to 0.48 V, see G1). During start-up, while the
        stage nodes are out of order, they reach 1.1 V for a few ns, so the
        whole-run rows are unmet after three attempts (``doc/failures.rst``).
      - rows ``pump_load_pwell_fwd`` and ``hvgen_pwell_fwd`` (0.3 V), listed

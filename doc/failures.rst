@@ -79,8 +79,9 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
       inverter PMOS between their two rails were tried as well and moved the
       start-up peak to the new switches, so they were left out.
 
-   As built, every p+ junction of the pump stays under 0.27 V while VOUT is
-   held at 8.0 V, at ss_hot, ss_cold and ff_cold. During the start-up, while
+   As built, every p+ junction of the schematic pump stays under 0.27 V while
+   VOUT is held at 8.0 V, at ss_hot, ss_cold and ff_cold. The extracted pump
+   reaches 0.39 to 0.48 V there (XP1, and XMO at ss_hot). During the start-up, while
    the stage nodes are still out of order (n<k-1> above n<k+1> for a few
    cycles), inverter outputs and n5 rise up to 1.1 V above their wells for a
    few nanoseconds, so the whole-run rows stay unmet and are listed in
