@@ -37,7 +37,7 @@ The figures below come from the whole sign-off run of `.ci/run` in a fresh clone
 | Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.77 ns, 0.245 ns | | routed, extracted |
 | Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.98 ns, 0.117 ns | | routed, extracted |
 
-The trim step over 30 samples has a mean of 0.85 to 0.89 mV and a sigma of 0.06 to 0.10 mV at the four corners, so its mean plus 4.5 sigma is 1.14 to 1.31 mV (worst at ss_cold), within 1.5 mV at every corner. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. A p+ junction of the extracted pump reaches 1.14 V forward during the start-up and 0.39 to 0.48 V in regulation (XP1, and XMO at ss_hot), which is listed in `signoff/pending`. The figure of under 0.27 V in regulation held on the schematic only. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
+The trim step over 30 samples has a mean of 0.85 to 0.89 mV and a sigma of 0.06 to 0.10 mV at the four corners, so its mean plus 4.5 sigma is 1.14 to 1.31 mV (worst at ss_cold), within 1.5 mV at every corner. A longer run of 100 samples at ss_cold (`signoff sim signoff/lakhv.toml trim --corner ss_cold --samples 100`, schematic) gives a mean of 0.902 mV and a sigma of 0.124 mV, so 1.46 mV, still within 1.5 mV but with less room than CI's 30 samples show. Its largest step is 1.21 mV and its largest residual offset 1.13 mV. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. A p+ junction of the extracted pump reaches 1.14 V forward during the start-up and 0.39 to 0.48 V in regulation (XP1, and XMO at ss_hot), which is listed in `signoff/pending`. The figure of under 0.27 V in regulation held on the schematic only. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ![Layout of the pump](doc/lakhv_pump_layout.png)
 
