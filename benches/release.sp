@@ -1,10 +1,11 @@
 release: PEN at the release edge against the clock driver's latch, controller as kit transistors
 
-* PEN leaves the controller on a rising edge of CLK, and the clock driver's latch on EN and
-* PEN closes a few inverter delays after that same edge. This bench measures that race on
-* the whole generator, up to 0.9 us after release: the hold margin is the time from the latch
-* closing to the latch's input rising, both at half swing, and the first PHI1 pulse must be
-* a whole one. Sources as in hvgen.sp.
+* The clock driver's latch on EN and PEN closes a few inverter delays after every rising edge
+* of CLK, and PEN leaves the controller on the falling edge half a period after RST falls.
+* The latch's input must rise a quarter period from the closings either side: the hold margin
+* runs from the closing before it, the setup margin to the closing after it, all at half
+* swing. The first PHI1 pulse must be a whole one. Whole generator up to 0.9 us after
+* release, sources as in hvgen.sp.
 
 .param tramp=1u
 .param tperiod=200n
@@ -33,7 +34,7 @@ Cready READY 0 20f
 
 .include $ROOT/circuits/lakhv.spice
 
-.save v(CLK) v(VDD) v(VDDL) v(xdut.pen) v(xdut.xclkdrv.ckdb) v(xdut.xclkdrv.req)
+.save v(CLK) v(VDD) v(VDDL) v(xdut.rst) v(xdut.pen) v(xdut.xclkdrv.ckdb) v(xdut.xclkdrv.req)
 .save v(xdut.xclkdrv.runa) v(xdut.PHI1)
 
 .options method=gear klu
@@ -48,21 +49,33 @@ meas tran vddl_run find v(VDDL) at=9u
 let half = 0.5*vdd_run
 let half_l = 0.5*vddl_run
 
-* the release edge: PEN at half VDDL, and the CLK edge just before it
+* PEN at half VDDL, the falling CLK edge that launched it, and RST's release edge before that
 meas tran t_pen when v(xdut.pen)=$&half_l rise=1
-let t_before = t_pen - 100n
+let t_before = t_pen - 50n
+meas tran t_fall when v(CLK)=$&half_l fall=1 td=$&t_before
+let t_before = t_pen - 150n
+meas tran t_rst when v(xdut.rst)=$&half_l fall=1 td=$&t_before
+let t_before = t_rst - 50n
 meas tran t_clk when v(CLK)=$&half_l rise=1 td=$&t_before
-meas tran t_close when v(xdut.xclkdrv.ckdb)=$&half fall=1 td=$&t_before
-meas tran t_req when v(xdut.xclkdrv.req)=$&half rise=1 td=$&t_before
-meas tran t_run when v(xdut.xclkdrv.runa)=$&half rise=1 td=$&t_before
-let pen_delay_ns = 1e9*(t_pen - t_clk)
-let hold_margin_ns = 1e9*(t_req - t_close)
-let run_delay_ns = 1e9*(t_run - t_clk)
+let pen_delay_ns = 1e9*(t_pen - t_fall)
+let rst_to_pen_ns = 1e9*(t_pen - t_rst)
 echo "pen_delay_ns = $&pen_delay_ns"
+echo "rst_to_pen_ns = $&rst_to_pen_ns"
+
+* the latch's input against the closings either side
+meas tran t_req when v(xdut.xclkdrv.req)=$&half rise=1 td=$&t_fall
+let t_before = t_req - 150n
+meas tran t_close_before when v(xdut.xclkdrv.ckdb)=$&half fall=1 td=$&t_before
+meas tran t_close_after when v(xdut.xclkdrv.ckdb)=$&half fall=1 td=$&t_req
+meas tran t_run when v(xdut.xclkdrv.runa)=$&half rise=1 td=$&t_before
+let hold_margin_ns = 1e9*(t_req - t_close_before)
+let setup_margin_ns = 1e9*(t_close_after - t_req)
+let run_delay_ns = 1e9*(t_run - t_fall)
 echo "hold_margin_ns = $&hold_margin_ns"
+echo "setup_margin_ns = $&setup_margin_ns"
 echo "run_delay_ns = $&run_delay_ns"
 
-* the first PHI1 pulse after release, against the next one
+* the first PHI1 pulse after release, against the next one, and its delay from RST's edge
 meas tran phi1_max max v(xdut.PHI1) from=$&t_pen to=11u
 let half_phi = 0.5*phi1_max
 meas tran t_p1r when v(xdut.PHI1)=$&half_phi rise=1 td=$&t_pen

@@ -54,8 +54,9 @@ Xckb ck ckb VDD VSS lakhv_clkdrv_inv wn=2 wp=4
 Xenb penh ENB VDD VSS lakhv_clkdrv_inv wn=2 wp=4
 
 * latch clock, late enough that the gated phases never see a latch output move
-* minimum inverters, and no more: PEN leaves the controller on the same rising edge and must
-* reach the latch after it closes, which it does by 0.21 ns at ff, -40 C, VDD 2.7 V (bench release)
+* EN and PEN both change after a falling edge (the comparator decides there and the controller
+* launches PEN there), so the latch closing a few inverter delays after the rising edge keeps
+* about half a period from PEN either side (bench release).
 Xd1 ck k1 VDD VSS lakhv_clkdrv_inv
 Xd2 k1 k2 VDD VSS lakhv_clkdrv_inv
 Xd3 k2 k3 VDD VSS lakhv_clkdrv_inv

@@ -99,15 +99,22 @@ at 125 C, less the mean's own offset from 8.0 V.
 PEN at release
 --------------
 
-PEN leaves the controller on a rising edge of CLK, and the clock driver's latch
-on EN and PEN closes five inverter delays after the same edge, so with fast
-logic PEN could pass the latch within the cycle that launched it and give one
-shortened first phase. The bench ``release`` (``benches/release.sp``, in
-``make crossings``) runs the whole generator with the controller as the kit's
-transistors and the pump extracted, to 0.9 us past release, and measures the
-time from the latch closing to its input rising, both at half swing. The worst
-case is the fastest logic against the slowest latch clock: fast process, -40 C,
-VDDL 1.95 V and VDD 2.7 V.
+The clock driver's latch on EN and PEN closes five inverter delays after every
+rising edge of CLK. PEN used to leave the controller on that same edge, which
+left 0.21 ns of hold margin with the fastest logic (fast process, -40 C, VDDL
+1.95 V and VDD 2.7 V), so layout or mismatch could have let PEN through within
+the cycle that launched it and cut the first phase short. PEN now comes from a
+falling-edge flop that follows RST, so it rises half a period after RST falls
+and reaches the latch half a period from the closing edges on either side. The
+first pump cycle is the same one as before, because the latch took PEN on the
+next low half of CLK in both cases.
+
+The bench ``release`` (``benches/release.sp``, in ``make crossings``) runs the
+whole generator with the controller as the kit's transistors and the pump
+extracted, to 0.9 us past release. It measures the latch's input against the
+closing before it (hold) and the closing after it (setup), all at half swing,
+and the rows in ``benches/crossings.toml`` ask for a quarter period (50 ns) each
+way.
 
 .. list-table::
    :header-rows: 1
@@ -115,21 +122,29 @@ VDDL 1.95 V and VDD 2.7 V.
    * - Figure (bench release)
      - ff, -40 C, 3.6 V
      - ff, -40 C, 2.7 V
-   * - CLK to PEN at half VDDL
-     - 0.56 ns
-     - 0.54 ns
+   * - falling edge of CLK to PEN at half VDDL
+     - 0.69 ns
+     - 0.69 ns
+   * - RST falling to PEN rising
+     - 100.28 ns
+     - 100.28 ns
    * - latch closed before its input rose (hold margin)
-     - 0.29 ns
-     - 0.21 ns
+     - 100.41 ns
+     - 100.35 ns
+   * - latch input rose before the next closing (setup margin)
+     - 99.60 ns
+     - 99.66 ns
    * - first PHI1 pulse, and the second
-     - 99.4, 99.4 ns
-     - 99.2, 99.2 ns
-   * - release edge to the first PHI1 rise
-     - 202.4 ns
-     - 203.0 ns
+     - 99.39, 99.38 ns
+     - 99.21, 99.19 ns
+   * - release edge (RST falling) to the first PHI1 rise
+     - 202.37 ns
+     - 203.04 ns
 
-PEN is held off until the next low half of CLK at both points, so the first
-phase is a whole one, a cycle after the release edge. Mismatch was not run on
-this bench. Were the margin lost, PEN would pass the latch during the CLK-high
-half of the release edge and the first PHI1 pulse would be shorter than half a
-cycle; that case was not simulated.
+With PEN on the rising edge the same bench gave 0.29 and 0.21 ns of hold margin
+and 202.4 and 203.0 ns to the first PHI1 rise. Mismatch was not run on this
+bench. The setup margin is smallest where the level shifter on PEN is slowest,
+but it would take a delay of half a period to lose, against the 0.69 ns here.
+
+The OpenROAD flow (``flow/constraint.sdc``) holds PEN to the same quarter period
+on either side of the rising edge at its port.

@@ -25,11 +25,15 @@ set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 set_output_delay -clock clk -clock_fall -max 0 [get_ports {trim[*] cal}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {trim[*] cal}]
 
-# RST and PEN cross into the VDD domain, where the divider and the clock driver's latch act
-# from the next rising edge. We keep 10 ns in hand for the level shifter, the delay that the
-# divider's release row allows.
-set_output_delay -clock clk -max 10 [get_ports {rst pen}]
-set_output_delay -clock clk -min 0 [get_ports {rst pen}]
+# RST crosses into the VDD domain, where the divider acts from the next rising edge. We keep
+# 10 ns in hand for the level shifter, the delay that the divider's release row allows.
+set_output_delay -clock clk -max 10 [get_ports rst]
+set_output_delay -clock clk -min 0 [get_ports rst]
+
+# PEN leaves on the falling edge. The clock driver's latch on PEN closes just after every
+# rising edge, so PEN must reach the port a quarter period from the rising edges either side.
+set_output_delay -clock clk -max 50 [get_ports pen]
+set_output_delay -clock clk -min -50 [get_ports pen]
 
 # READY leaves the generator for the memory's own logic, which gets half the period
 set_output_delay -clock clk -max 100 [get_ports ready]

@@ -1,7 +1,7 @@
 // Start-up controller of the Lakhv supply. After power-on reset it lets the analog blocks
 // settle for 32 cycles with the comparator inputs shorted to VREF, then finds the comparator
 // trim by a 5-bit binary search at two cycles a bit, joins the comparator to TAP for 2 cycles
-// while the divider is still held at 0 V, and finally releases the divider and the pump.
+// while the divider is still held at 0 V, and finally releases the divider and then the pump.
 // READY rises at the first "above" decision in run and stays until the next reset.
 `timescale 1ns / 1ps
 
@@ -61,16 +61,19 @@ module lakhv_ctrl (
     if (!core_rstn) begin
       cal   <= 1'b1;
       rst   <= 1'b1;
-      pen   <= 1'b0;
       ready <= 1'b0;
     end else begin
       if (cycle == 6'(CONNECT_START)) cal <= 1'b0;
-      if (cycle == 6'(RUN_START)) begin
-        rst <= 1'b0;
-        pen <= 1'b1;
-      end
+      if (cycle == 6'(RUN_START))     rst <= 1'b0;
       if (cycle == 6'(LAST_CYCLE) && cmp) ready <= 1'b1;
     end
+  end
+
+  // PEN follows RST half a period later, on the falling edge. The clock driver's latch on
+  // PEN closes just after every rising edge, so PEN must change half a period away from it.
+  always_ff @(negedge clk or negedge core_rstn) begin
+    if (!core_rstn) pen <= 1'b0;
+    else            pen <= !rst;
   end
 
 endmodule

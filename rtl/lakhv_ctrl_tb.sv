@@ -55,6 +55,20 @@ module lakhv_ctrl_tb;
     return (^{trim, cal, rst, pen, ready}) !== 1'bx;
   endfunction
 
+  // PEN may rise only on a falling edge of CLK, half a period from the clock driver's latch
+  realtime fall_time = 0.0;
+  realtime rst_fall_time = 0.0;
+  realtime pen_rise_time = 0.0;
+
+  always @(negedge clk) fall_time = $realtime;
+  always @(negedge rst) rst_fall_time = $realtime;
+
+  always @(posedge pen) begin
+    pen_rise_time = $realtime;
+    if (watching && pen_rise_time != fall_time)
+      fail($sformatf("PEN rose %0.1f ns after a falling edge of CLK", pen_rise_time - fall_time));
+  end
+
   always @(clk) begin
     if (watching && !outputs_known()) begin
       unknown_outputs++;
@@ -92,6 +106,7 @@ module lakhv_ctrl_tb;
     logic [4:0] probe;
     int first_trim_edge;
     int cal_low_edge;
+    int rst_low_edge;
     int pen_edge;
     int ready_edge;
     logic sampled_cmp;
@@ -109,6 +124,7 @@ module lakhv_ctrl_tb;
     probe = '0;
     first_trim_edge = 0;
     cal_low_edge = 0;
+    rst_low_edge = 0;
     pen_edge = 0;
     ready_edge = 0;
     edge_count = 0;
@@ -131,6 +147,7 @@ module lakhv_ctrl_tb;
 
       if (first_trim_edge == 0 && trim !== 5'd0) first_trim_edge = edge_count;
       if (cal_low_edge == 0 && cal === 1'b0) cal_low_edge = edge_count;
+      if (rst_low_edge == 0 && rst === 1'b0) rst_low_edge = edge_count;
       if (pen_edge == 0 && pen === 1'b1) pen_edge = edge_count;
       if (ready_edge == 0 && ready === 1'b1) ready_edge = edge_count;
 
@@ -140,6 +157,8 @@ module lakhv_ctrl_tb;
         expect_outputs(expected, 1'b1, 1'b1, 1'b0, 1'b0, {name, " search"});
       else if (edge_count < 46)
         expect_outputs(want_code, 1'b0, 1'b1, 1'b0, 1'b0, {name, " connect"});
+      else if (edge_count == 46)
+        expect_outputs(want_code, 1'b0, 1'b0, 1'b0, 1'b0, {name, " release, PEN still low"});
       else if (edge_count < 50)
         expect_outputs(want_code, 1'b0, 1'b0, 1'b1, 1'b0, {name, " run below"});
       else
@@ -157,8 +176,13 @@ module lakhv_ctrl_tb;
       fail($sformatf("%s: search began at edge %0d, not 2 + 32 = 34", name, first_trim_edge));
     if (cal_low_edge != 44)
       fail($sformatf("%s: cal fell at edge %0d, not 34 + 5 x 2 = 44", name, cal_low_edge));
-    if (pen_edge != 46)
-      fail($sformatf("%s: pen rose at edge %0d, not 44 + 2 = 46", name, pen_edge));
+    if (rst_low_edge != 46)
+      fail($sformatf("%s: rst fell at edge %0d, not 44 + 2 = 46", name, rst_low_edge));
+    if (pen_edge != 47)
+      fail($sformatf("%s: pen first seen high at edge %0d, not 47", name, pen_edge));
+    if (pen_rise_time - rst_fall_time != PERIOD_NS / 2)
+      fail($sformatf("%s: pen rose %0.1f ns after rst fell, not half a period",
+                     name, pen_rise_time - rst_fall_time));
     if (ready_edge != 50)
       fail($sformatf("%s: ready rose at edge %0d, not 50", name, ready_edge));
     $display("%s: offset %0.2f mV, LSB %0.2f mV, code %0d (expected %0d)",

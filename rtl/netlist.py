@@ -42,7 +42,7 @@ WIRE_PER_PIN_FF = 0.5
 # is the Q of one of these flops, whose output stage has exactly the devices of inv_1, so
 # the co-simulated outputs leave through a kit inv_1 and keep the drive and the edges.
 COSIM_MODULE = "lakhv_ctrl_cosim"
-OUTPUT_FLOPS = {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"}
+OUTPUT_FLOPS = {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfrtn_1"}
 OUTPUT_STAGE = "sky130_fd_sc_hd__inv_1"
 # Liberty gives dfrtp_1 0.28 to 0.35 ns from clock to Q into 0.5 to 25 fF at typical
 INPUT_DELAY = "50p"
@@ -77,6 +77,7 @@ def yosys_script(source, liberty, json_path):
         f"dfflibmap {dont_use} -liberty {liberty}",
         f"abc {dont_use} -liberty {liberty}",
         "setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK",
+        "setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK_N",
         f"clkbufmap -buf {CLOCK_BUFFER} X:A",
         "opt_clean",
         "setundef -undriven -zero",

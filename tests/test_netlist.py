@@ -62,6 +62,32 @@ def test_real_kit_pin_order():
     assert pins["sky130_fd_sc_hd__conb_1"] == ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
 
 
+def q_stage(cell_text, output):
+    """Model and width of each device with a terminal on the cell's output, in a fixed order."""
+    devices = []
+    for line in cell_text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].startswith("X") and output in tokens[1:5]:
+            devices.append((tokens[5], next(t for t in tokens if t.startswith("w="))))
+    return sorted(devices)
+
+
+def test_output_flops_end_in_inv_1():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    text = (Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    bodies = {}
+    for block in text.split(".subckt ")[1:]:
+        bodies[block.split()[0]] = block.split(".ends")[0]
+    stage = q_stage(bodies[netlist.OUTPUT_STAGE], "Y")
+    assert len(stage) == 2
+    for flop in netlist.OUTPUT_FLOPS:
+        assert q_stage(bodies[flop], "Q") == stage, flop
+    pins = netlist.read_cell_pins(text)
+    assert pins["sky130_fd_sc_hd__dfrtn_1"] == ["CLK_N", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
 def test_cell_missing_from_kit_fails():
     design = small_design()
     design["modules"]["lakhv_ctrl"]["cells"]["invert"]["type"] = "nokit__inv_1"
@@ -118,23 +144,25 @@ def test_device_count():
 # Co-simulated twin
 
 def flop_design():
-    """Every output a dfrtp_1 fed from CMP, as the real controller's outputs are flops."""
+    """Every output a flop fed from CMP, as the real controller's outputs are, PEN on the falling edge."""
     design = small_design()
     module = design["modules"]["lakhv_ctrl"]
     cells = {"invert": module["cells"]["invert"]}
     outputs = [5, 6, 7, 8, 9, 10, 11, 12, 13]
     for bit in outputs:
+        clock = "CLK_N" if bit == 12 else "CLK"
         cells[f"flop{bit:02d}"] = {
-            "type": "sky130_fd_sc_hd__dfrtp_1",
-            "port_directions": {"Q": "output", "RESET_B": "input", "D": "input", "CLK": "input"},
-            "connections": {"Q": [bit], "RESET_B": [3], "D": [14], "CLK": [2]},
+            "type": "sky130_fd_sc_hd__dfrtn_1" if bit == 12 else "sky130_fd_sc_hd__dfrtp_1",
+            "port_directions": {"Q": "output", "RESET_B": "input", "D": "input", clock: "input"},
+            "connections": {"Q": [bit], "RESET_B": [3], "D": [14], clock: [2]},
         }
     module["cells"] = cells
     return design
 
 
 PIN_CAPS = {"sky130_fd_sc_hd__inv_1": {"A": 0.0023},
-            "sky130_fd_sc_hd__dfrtp_1": {"CLK": 0.0018, "D": 0.0019, "RESET_B": 0.0035}}
+            "sky130_fd_sc_hd__dfrtp_1": {"CLK": 0.0018, "D": 0.0019, "RESET_B": 0.0035},
+            "sky130_fd_sc_hd__dfrtn_1": {"CLK_N": 0.0027, "D": 0.0019, "RESET_B": 0.0035}}
 
 
 def test_cosim_netlist():
@@ -149,9 +177,10 @@ def test_cosim_netlist():
     # every output through the flops' own output stage, in the kit's pin order
     stages = instances(text)["sky130_fd_sc_hd__inv_1"]
     assert ["TRIM0_b", "VGND", "VGND", "VPWR", "VPWR", "TRIM0"] in stages
+    assert ["PEN_b", "VGND", "VGND", "VPWR", "VPWR", "PEN"] in stages
     assert len(stages) == 9
-    # CLK loads nine flop clocks, CMP one inverter, RSTN nine resets
-    assert "Cpin_CLK CLK VGND 16.2f" in lines
+    # CLK loads eight rising-edge clocks and one falling, CMP one inverter, RSTN nine resets
+    assert "Cpin_CLK CLK VGND 17.1f" in lines
     assert "Cpin_CMP CMP VGND 2.3f" in lines
     assert "Cpin_RSTN RSTN VGND 31.5f" in lines
     assert any('sim_args=["/build/ctrl.vvp"]' in line for line in lines)
@@ -167,7 +196,7 @@ def test_cosim_needs_flop_outputs():
 
 
 def test_cosim_needs_pin_caps():
-    caps = {"sky130_fd_sc_hd__dfrtp_1": PIN_CAPS["sky130_fd_sc_hd__dfrtp_1"]}
+    caps = {flop: PIN_CAPS[flop] for flop in ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfrtn_1")}
     with pytest.raises(netlist.NetlistError, match="Liberty"):
         netlist.write_cosim_netlist(flop_design(), KIT_PINS, "/kit/cells.spice", "/v", caps)
 
@@ -183,6 +212,7 @@ def test_verilog_vectors_and_cells():
     assert "assign outputs = {TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, CAL, RST, PEN, READY};" in lines
     assert "sky130_fd_sc_hd__inv_1 g10 (.A(CMP), .Y(n14));" in lines
     assert "sky130_fd_sc_hd__dfrtp_1 g1 (.CLK(CLK), .D(n14), .RESET_B(RSTN), .Q(TRIM0));" in lines
+    assert "sky130_fd_sc_hd__dfrtn_1 g8 (.CLK_N(CLK), .D(n14), .RESET_B(RSTN), .Q(PEN));" in lines
     ties = netlist.write_verilog(small_design(), KIT_PINS)
     # an unused tie output is left open
     assert "sky130_fd_sc_hd__conb_1 g6 (.HI(TRIM4), .LO());" in [line.strip() for line in ties.splitlines()]
