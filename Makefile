@@ -6,7 +6,7 @@ CONFIG := signoff/lakhv.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 BLOCKS := circuits/lakhv_clkdrv.spice circuits/lakhv_pump.spice circuits/lakhv_divider.spice \
           circuits/lakhv_comp.spice circuits/lakhv.spice
-STRESS_BENCHES := hvgen pump_load pump_open
+STRESS_BENCHES := hvgen pump_load pump_open rereset rstn_pulse
 
 export TMPDIR := /tmp
 
@@ -65,7 +65,7 @@ build/layout/lakhv_pump.gds: layout/lakhv_pump.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/lakhv_pump.py
 
 # Each block's shortest bench at the crossings of the specification's ranges, and PEN against
-# the clock driver's latch at release with the fastest logic, outside CI
+# the clock driver's latch at release with the fastest and the slowest level shifter, outside CI
 CROSS_BENCHES := clkdrv pump_load divider comp_delay bias_start
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=3.6 --out build/crossings/ss_cold_3v6
@@ -73,6 +73,7 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_rc_low,ff_rc_high --out build/crossings/passives
 	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --out build/crossings/release
 	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --at vdd=2.7 --out build/crossings/release_2v7
+	$(SIGNOFF) sim benches/crossings.toml release --corner ss_cold --at vdd=3.6 --out build/crossings/release_slow
 
 # the controller through the stock OpenROAD flow in build/flow, printing violations and slacks
 flow:

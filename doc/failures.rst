@@ -98,6 +98,30 @@ Contact pitch in the first drawing (drc)
    mcon spacing, which gave 552 KLayout and 1104 Magic markers. Both contact
    rows are drawn at a 0.36 um pitch.
 
+Stage nodes left charged by a reset (rereset, extracted)
+   With RSTN low for 2 us during the hold, the divider empties VOUT but the
+   pump keeps its charge, since its header is off and nothing else drains the
+   stage nodes. At the next release at tt, n2 and n3 stood at 5.0 V, n4 at
+   3.0 V and n5 at 1.5 V, and the first cycles put 5.46 V between n3 and n4,
+   across XS4 and the gates beside it (3.43 V after a cold start). The pump
+   is to empty every stage node while ENB is high, and the bench's rows hold
+   every node under 0.1 V at release.
+
+A 2 us reset hid the fault (rereset, tt, extracted)
+   The first version of the bench released the pump 2 us after the reset.
+   n1 to n3 were then still high and the largest step between stages was
+   5.16 V. The controller holds RST and PEN through two synchroniser edges
+   and 44 cycles of settle, search and connect after RSTN returns, 11.2 us in
+   all, and with that hold the bench shows 5.46 V. The step was also first
+   read as n(k+1) - n(k), which missed it, because the reset leaves n3 above
+   n4. The bench now reads its magnitude.
+
+First rise too short at -40 C (rereset, ss_cold and ff_cold, extracted)
+   The reset came 16.8 us after the first release, and VOUT had reached only
+   3.8 V at ss_cold and 5.5 V at ff_cold, where the cold start is slowest.
+   The reset now comes 32.7 us after release, and the row rereset_held checks
+   that VOUT stands at 8.0 V before it.
+
 Comparator
 ----------
 
@@ -216,6 +240,15 @@ Missed clock edges at transistor level (controller alone in ngspice)
 ``$isunknown`` of a concatenation in Icarus 13
    It reported known outputs as unknown. The testbench uses a reduction XOR
    instead.
+
+PEN raced the clock driver's latch (release, ff, -40 C, 2.7 V, extracted pump)
+   PEN left the controller on the rising edge on which the clock driver's
+   latch closes, and reached the latch 0.21 ns after it closed. PEN now comes
+   from a falling-edge flop (dfrtn_1) that follows RST, which leaves 100.35 ns
+   of hold and 99.66 ns of setup margin there. The co-simulated twin accepted
+   only rising-edge flops as outputs, and now takes dfrtn_1 too, whose output
+   stage is the same as inv_1's.
+
 Whole generator
 ---------------
 
