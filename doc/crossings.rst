@@ -122,29 +122,102 @@ way.
    * - Figure (bench release)
      - ff, -40 C, 3.6 V
      - ff, -40 C, 2.7 V
+     - ss, -40 C, 3.6 V
    * - falling edge of CLK to PEN at half VDDL
      - 0.69 ns
      - 0.69 ns
+     - 1.43 ns
    * - RST falling to PEN rising
      - 100.28 ns
      - 100.28 ns
+     - 100.46 ns
    * - latch closed before its input rose (hold margin)
      - 100.41 ns
      - 100.35 ns
+     - 101.28 ns
    * - latch input rose before the next closing (setup margin)
      - 99.60 ns
      - 99.66 ns
+     - 98.73 ns
    * - first PHI1 pulse, and the second
      - 99.39, 99.38 ns
      - 99.21, 99.19 ns
+     - 99.59, 99.54 ns
    * - release edge (RST falling) to the first PHI1 rise
      - 202.37 ns
      - 203.04 ns
+     - 202.90 ns
 
-With PEN on the rising edge the same bench gave 0.29 and 0.21 ns of hold margin
-and 202.4 and 203.0 ns to the first PHI1 rise. Mismatch was not run on this
-bench. The setup margin is smallest where the level shifter on PEN is slowest,
-but it would take a delay of half a period to lose, against the 0.69 ns here.
+With PEN on the rising edge the bench gave 0.29 and 0.21 ns of hold margin and
+202.4 and 203.0 ns to the first PHI1 rise at the two fast points. The hold
+margin is smallest with the fastest logic, and the setup margin where the level shifter
+on PEN is slowest (slow process, -40 C, 3.6 V), which is why ``make crossings``
+runs that point too. Mismatch was not run on this bench.
 
 The OpenROAD flow (``flow/constraint.sdc``) holds PEN to the same quarter period
 on either side of the rising edge at its port.
+
+Reset during a hold
+-------------------
+
+When RSTN falls during a hold, the controller raises RST and drops PEN at once.
+The divider then empties VOUT and TAP, and the pump's header turns off. Once
+RSTN is back, the controller settles and trims again, so with a 2 us pulse the
+pump is held for 11.2 us before the next release. The bench ``rereset``
+(``benches/rereset.sp``, in ``signoff/lakhv.toml``) runs the clock driver, the
+extracted pump and the divider through that sequence. The pump charges 40 pF to
+8.0 V, where a one-sided 1 kOhm sink holds it, the reset comes in the middle of
+a PHI1 pulse, and RST and PEN are released with the controller's timing. Its
+rows hold the stress figures over the whole run to the ratings at every corner,
+check that VOUT stood at 8.0 V before the reset, and ask for every stage node
+under 0.1 V at the second release, as after a cold start. One run takes 1.5 to
+2.2 CPU minutes.
+
+With the pump as it stands, which has nothing that drains its stage nodes in
+reset, the bench gave the figures below (extracted pump, schematic clock
+driver and divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench rereset)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VOUT before the reset
+     - 8.014 V
+     - 8.008 V
+     - 7.988 V
+     - 8.014 V
+   * - highest stage node at the second release
+     - 5.06 V (n3)
+     - 4.29 V (n3)
+     - 4.71 V (n2)
+     - 5.28 V (n2)
+   * - n4 and n5 at the second release
+     - 2.98, 1.52 V
+     - 2.41, 1.22 V
+     - 3.18, 1.83 V
+     - 3.32, 1.72 V
+   * - largest voltage between neighbouring stage nodes, after the cold start
+     - 3.43 V
+     - 3.47 V
+     - 3.42 V
+     - 3.45 V
+   * - the same after the second release (n3 above n4, across XS4)
+     - 5.46 V
+     - 5.36 V
+     - 4.71 V
+     - 5.21 V
+   * - largest p+ forward bias over the whole run
+     - 1.108 V
+     - 0.899 V
+     - 1.143 V
+     - 1.191 V
+
+The largest native and gate voltages of the run are the step across XS4 and
+the gates beside it, 39 mV under the 5.5 V rating at tt. The rows
+``rereset_stage_empty`` and ``rereset_pwell_fwd`` fail at every corner. The
+forward bias reaches 0.83 to 1.09 V in a cold start alone (pump_load, CI run
+of 596f5d5, extracted), so that row needs the start-up repaired as well.
