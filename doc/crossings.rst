@@ -221,3 +221,30 @@ the gates beside it, 39 mV under the 5.5 V rating at tt. The rows
 ``rereset_stage_empty`` and ``rereset_pwell_fwd`` fail at every corner. The
 forward bias reaches 0.83 to 1.09 V in a cold start alone (pump_load, CI run
 of 596f5d5, extracted), so that row needs the start-up repaired as well.
+
+The deck ``benches/rstn_pulse.sp`` (in ``benches/crossings.toml``, outside CI
+and ``make crossings``) runs the whole generator with the controller as the
+kit's transistors and RSTN low from 34 to 36 us, so the controller calibrates
+again and releases the pump a second time. It prints the stress figures over
+the whole run and the mean 30 to 40 us after the second release. One run at
+ff_cold with the pump as it stands took 44.4 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rstn_pulse, ff_cold, extracted pump)
+     - Value
+   * - mean over 30 to 34 us, before the pulse
+     - 8.010 V
+   * - second release (PEN at half VDDL)
+     - 45.15 us
+   * - n3, n4 and n5 at the second release
+     - 5.22, 3.32, 1.72 V
+   * - n3 above n4 after the second release
+     - 5.21 V
+   * - mean and ripple 30 to 40 us after the second release
+     - 8.016 V, 0.224 V
+   * - largest p+ forward bias over the whole run
+     - 1.192 V
+
+These agree with the bench ``rereset`` at ff_cold to 2 mV.
