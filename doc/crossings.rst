@@ -247,4 +247,5 @@ ff_cold with the pump as it stands took 44.4 CPU minutes.
    * - largest p+ forward bias over the whole run
      - 1.192 V
 
-These agree with the bench ``rereset`` at ff_cold to 2 mV.
+The step across XS4 and the forward bias agree with the bench ``rereset`` at
+ff_cold to 2 mV.
