@@ -99,15 +99,22 @@ at 125 C, less the mean's own offset from 8.0 V.
 PEN at release
 --------------
 
-PEN leaves the controller on a rising edge of CLK, and the clock driver's latch
-on EN and PEN closes five inverter delays after the same edge, so with fast
-logic PEN could pass the latch within the cycle that launched it and give one
-shortened first phase. The bench ``release`` (``benches/release.sp``, in
-``make crossings``) runs the whole generator with the controller as the kit's
-transistors and the pump extracted, to 0.9 us past release, and measures the
-time from the latch closing to its input rising, both at half swing. The worst
-case is the fastest logic against the slowest latch clock: fast process, -40 C,
-VDDL 1.95 V and VDD 2.7 V.
+The clock driver's latch on EN and PEN closes five inverter delays after every
+rising edge of CLK. PEN used to leave the controller on that same edge, which
+left 0.21 ns of hold margin with the fastest logic (fast process, -40 C, VDDL
+1.95 V and VDD 2.7 V), so layout or mismatch could have let PEN through within
+the cycle that launched it and cut the first phase short. PEN now comes from a
+falling-edge flop that follows RST, so it rises half a period after RST falls
+and reaches the latch half a period from the closing edges on either side. The
+first pump cycle is the same one as before, because the latch took PEN on the
+next low half of CLK in both cases.
+
+The bench ``release`` (``benches/release.sp``, in ``make crossings``) runs the
+whole generator with the controller as the kit's transistors and the pump
+extracted, to 0.9 us past release. It measures the latch's input against the
+closing before it (hold) and the closing after it (setup), all at half swing,
+and the rows in ``benches/crossings.toml`` ask for a quarter period (50 ns) each
+way.
 
 .. list-table::
    :header-rows: 1
@@ -115,21 +122,130 @@ VDDL 1.95 V and VDD 2.7 V.
    * - Figure (bench release)
      - ff, -40 C, 3.6 V
      - ff, -40 C, 2.7 V
-   * - CLK to PEN at half VDDL
-     - 0.56 ns
-     - 0.54 ns
+     - ss, -40 C, 3.6 V
+   * - falling edge of CLK to PEN at half VDDL
+     - 0.69 ns
+     - 0.69 ns
+     - 1.43 ns
+   * - RST falling to PEN rising
+     - 100.28 ns
+     - 100.28 ns
+     - 100.46 ns
    * - latch closed before its input rose (hold margin)
-     - 0.29 ns
-     - 0.21 ns
+     - 100.41 ns
+     - 100.35 ns
+     - 101.28 ns
+   * - latch input rose before the next closing (setup margin)
+     - 99.60 ns
+     - 99.66 ns
+     - 98.73 ns
    * - first PHI1 pulse, and the second
-     - 99.4, 99.4 ns
-     - 99.2, 99.2 ns
-   * - release edge to the first PHI1 rise
-     - 202.4 ns
-     - 203.0 ns
+     - 99.39, 99.38 ns
+     - 99.21, 99.19 ns
+     - 99.59, 99.54 ns
+   * - release edge (RST falling) to the first PHI1 rise
+     - 202.37 ns
+     - 203.04 ns
+     - 202.90 ns
 
-PEN is held off until the next low half of CLK at both points, so the first
-phase is a whole one, a cycle after the release edge. Mismatch was not run on
-this bench. Were the margin lost, PEN would pass the latch during the CLK-high
-half of the release edge and the first PHI1 pulse would be shorter than half a
-cycle; that case was not simulated.
+With PEN on the rising edge the bench gave 0.29 and 0.21 ns of hold margin and
+202.4 and 203.0 ns to the first PHI1 rise at the two fast points. The hold
+margin is smallest with the fastest logic, and the setup margin where the level shifter
+on PEN is slowest (slow process, -40 C, 3.6 V), which is why ``make crossings``
+runs that point too. Mismatch was not run on this bench.
+
+The OpenROAD flow (``flow/constraint.sdc``) holds PEN to the same quarter period
+on either side of the rising edge at its port.
+
+Reset during a hold
+-------------------
+
+When RSTN falls during a hold, the controller raises RST and drops PEN at once.
+The divider then empties VOUT and TAP, and the pump's header turns off. Once
+RSTN is back, the controller settles and trims again, so with a 2 us pulse the
+pump is held for 11.2 us before the next release. The bench ``rereset``
+(``benches/rereset.sp``, in ``signoff/lakhv.toml``) runs the clock driver, the
+extracted pump and the divider through that sequence. The pump charges 40 pF to
+8.0 V, where a one-sided 1 kOhm sink holds it, the reset comes in the middle of
+a PHI1 pulse, and RST and PEN are released with the controller's timing. Its
+rows hold the stress figures over the whole run to the ratings at every corner,
+check that VOUT stood at 8.0 V before the reset, and ask for every stage node
+under 0.1 V at the second release, as after a cold start. One run takes 1.5 to
+2.2 CPU minutes.
+
+With the pump as it stands, which has nothing that drains its stage nodes in
+reset, the bench gave the figures below (extracted pump, schematic clock
+driver and divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench rereset)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VOUT before the reset
+     - 8.014 V
+     - 8.008 V
+     - 7.988 V
+     - 8.014 V
+   * - highest stage node at the second release
+     - 5.06 V (n3)
+     - 4.29 V (n3)
+     - 4.71 V (n2)
+     - 5.28 V (n2)
+   * - n4 and n5 at the second release
+     - 2.98, 1.52 V
+     - 2.41, 1.22 V
+     - 3.18, 1.83 V
+     - 3.32, 1.72 V
+   * - largest voltage between neighbouring stage nodes, after the cold start
+     - 3.43 V
+     - 3.47 V
+     - 3.42 V
+     - 3.45 V
+   * - the same after the second release (n3 above n4, across XS4)
+     - 5.46 V
+     - 5.36 V
+     - 4.71 V
+     - 5.21 V
+   * - largest p+ forward bias over the whole run
+     - 1.108 V
+     - 0.899 V
+     - 1.143 V
+     - 1.191 V
+
+The largest native and gate voltages of the run are the step across XS4 and
+the gates beside it, 39 mV under the 5.5 V rating at tt. The rows
+``rereset_stage_empty`` and ``rereset_pwell_fwd`` fail at every corner. The
+forward bias reaches 0.83 to 1.09 V in a cold start alone (pump_load, CI run
+of 596f5d5, extracted), so that row needs the start-up repaired as well.
+
+The deck ``benches/rstn_pulse.sp`` (in ``benches/crossings.toml``, outside CI
+and ``make crossings``) runs the whole generator with the controller as the
+kit's transistors and RSTN low from 34 to 36 us, so the controller calibrates
+again and releases the pump a second time. It prints the stress figures over
+the whole run and the mean 30 to 40 us after the second release. One run at
+ff_cold with the pump as it stands took 44.4 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rstn_pulse, ff_cold, extracted pump)
+     - Value
+   * - mean over 30 to 34 us, before the pulse
+     - 8.010 V
+   * - second release (PEN at half VDDL)
+     - 45.15 us
+   * - n3, n4 and n5 at the second release
+     - 5.22, 3.32, 1.72 V
+   * - n3 above n4 after the second release
+     - 5.21 V
+   * - mean and ripple 30 to 40 us after the second release
+     - 8.016 V, 0.224 V
+   * - largest p+ forward bias over the whole run
+     - 1.192 V
+
+The step across XS4 and the forward bias agree with the bench ``rereset`` at
+ff_cold to 2 mV.
