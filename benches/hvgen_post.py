@@ -5,11 +5,12 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
+
+import cpu_time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hvgen.sp"
@@ -244,11 +245,9 @@ def run_bench():
     deck = folder / "run.sp"
     deck.write_text(compose_deck(DECK.read_text(), ROOT, header, netlist,
                                  COSIM_CONTROLLER if cosim else None))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0:
         raise RunError(f"ngspice exited with {status}, see {folder / 'run.log'}")
@@ -256,8 +255,7 @@ def run_bench():
     result = check_log(text, cosim)
     result.update(folder_figures(folder))
     result["ctrl_cosim"] = int(cosim)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    result["cpu_min"] = cpu / 60
+    result["cpu_min"] = cpu_time.own_minutes()
     return result
 
 

@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -14,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT / "model"))
 
+import cpu_time  # noqa: E402
 import hvgen_post  # noqa: E402
 import regulation  # noqa: E402
 import trim  # noqa: E402
@@ -266,11 +266,7 @@ def run_bench(point=False, noise=False):
         result["error_pct"] = (100 * abs(result["model_mean"] - result["transistor_mean"])
                                / result["transistor_mean"])
 
-    cpu = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        cpu += usage.ru_utime + usage.ru_stime
-    result["cpu_min"] = cpu / 60
+    result["cpu_min"] = cpu_time.own_minutes()
     return result
 
 

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+import cpu_time
+
 PERIOD = 200e-9
 RAMP = 1e-6
 BITS = 5
@@ -304,6 +306,7 @@ def main():
                 figures["decisions"] = bench.decisions
             finally:
                 spice.close()
+        figures["cpu_min"] = cpu_time.own_minutes()
     except (MeasurementError, OSError, ValueError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1

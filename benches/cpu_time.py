@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""CPU minutes of each bench and tool from the run folders that signoff leaves."""
+
+import argparse
+import ctypes
+import ctypes.util
+import math
+import os
+import pathlib
+import re
+import resource
+import sys
+
+# Every run that signoff starts leaves LOG.cmd and LOG. It writes LOG.cmd for a queued run
+# ahead of time, so a run starts when its LOG is created.
+COMMAND_SUFFIX = ".cmd"
+OWN_CPU = re.compile(r"^\s*cpu_min\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# statx(2), for a file's birth time, which os.stat does not give on Linux
+AT_FDCWD = -100
+STATX_BTIME = 0x800
+STATX_SIZE = 256
+STATX_MASK_OFFSET = 0
+STATX_BTIME_OFFSET = 80
+
+
+class CpuError(Exception):
+    pass
+
+
+def own_minutes():
+    """CPU minutes of this process and its finished children, which a command bench prints."""
+    seconds = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        seconds += usage.ru_utime + usage.ru_stime
+    return seconds / 60
+
+
+def label(folder, command):
+    """Bench name for a run under spec/BENCH/RUN, else the tool's folder and log name."""
+    parts = command.parent.relative_to(folder).parts
+    if "spec" in parts:
+        index = len(parts) - 1 - parts[::-1].index("spec")
+        if index + 1 < len(parts):
+            return "/".join(parts[:index] + (parts[index + 1],))
+    log = command.name[:-len(COMMAND_SUFFIX)]
+    return "/".join(parts + (log.split(".")[0],))
+
+
+def birth_time(path):
+    """Creation time of a file in seconds since the epoch."""
+    libc = ctypes.CDLL(ctypes.util.find_library("c"), use_errno=True)
+    if not hasattr(libc, "statx"):
+        raise CpuError("the C library has no statx, so no file birth times")
+    buffer = ctypes.create_string_buffer(STATX_SIZE)
+    if libc.statx(AT_FDCWD, os.fsencode(path), 0, STATX_BTIME, buffer) != 0:
+        raise CpuError(f"{path}: statx failed ({os.strerror(ctypes.get_errno())})")
+    mask = int.from_bytes(buffer.raw[STATX_MASK_OFFSET:STATX_MASK_OFFSET + 4], "little")
+    if not mask & STATX_BTIME:
+        raise CpuError(f"{path}: the file system keeps no birth time")
+    seconds = int.from_bytes(buffer.raw[STATX_BTIME_OFFSET:STATX_BTIME_OFFSET + 8], "little",
+                             signed=True)
+    nanoseconds = int.from_bytes(buffer.raw[STATX_BTIME_OFFSET + 8:STATX_BTIME_OFFSET + 12],
+                                 "little")
+    return seconds + nanoseconds * 1e-9
+
+
+def run_minutes(command, started=birth_time):
+    """The bench's own cpu_min where it prints one, else the wall time of its log."""
+    log = command.with_name(command.name[:-len(COMMAND_SUFFIX)])
+    if not log.is_file():
+        raise CpuError(f"{command} has no log {log.name}")
+    printed = OWN_CPU.findall(log.read_text(errors="replace"))
+    if printed:
+        try:
+            minutes = float(printed[-1])
+        except ValueError:
+            raise CpuError(f"{log}: unreadable cpu_min {printed[-1]!r}") from None
+        if not math.isfinite(minutes) or minutes < 0:
+            raise CpuError(f"{log}: cpu_min = {printed[-1]}")
+        return minutes, True
+    span = log.stat().st_mtime - started(log)
+    if span < 0:
+        raise CpuError(f"{log} was last written before it was created")
+    return span / 60, False
+
+
+def bench_minutes(folder, started=birth_time):
+    """{label: (minutes, runs, runs with their own cpu_min)} for one configuration's folder."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise CpuError(f"{folder}: no such folder")
+    totals = {}
+    for command in sorted(folder.rglob(f"*{COMMAND_SUFFIX}")):
+        name = label(folder, command)
+        minutes, own = run_minutes(command, started)
+        total, runs, owned = totals.get(name, (0.0, 0, 0))
+        totals[name] = (total + minutes, runs + 1, owned + int(own))
+    if not totals:
+        raise CpuError(f"{folder}: no runs")
+    return totals
+
+
+def report(folders, started=birth_time):
+    lines = []
+    whole = 0.0
+    for folder in folders:
+        totals = bench_minutes(folder, started)
+        config = pathlib.Path(folder).name
+        for name, (minutes, runs, owned) in sorted(totals.items(), key=lambda item: -item[1][0]):
+            if owned == runs:
+                source = "cpu_min"
+            elif owned == 0:
+                source = "wall"
+            else:
+                source = f"cpu_min of {owned}, wall of {runs - owned}"
+            lines.append(f"{config}/{name} = {minutes:.2f} min ({runs} runs, {source})")
+            whole += minutes
+    lines.append(f"benches_total = {whole:.2f} min")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", metavar="FOLDER",
+                        help="a configuration's run folder, such as build/signoff/lakhv")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        lines = report(args.folders)
+    except (CpuError, OSError) as error:
+        print(f"cpu_time.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
