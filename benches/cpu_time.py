@@ -37,17 +37,6 @@ def own_minutes():
     return seconds / 60
 
 
-def label(folder, command):
-    """Bench name for a run under spec/BENCH/RUN, else the tool's folder and log name."""
-    parts = command.parent.relative_to(folder).parts
-    if "spec" in parts:
-        index = len(parts) - 1 - parts[::-1].index("spec")
-        if index + 1 < len(parts):
-            return "/".join(parts[:index] + (parts[index + 1],))
-    log = command.name[:-len(COMMAND_SUFFIX)]
-    return "/".join(parts + (log.split(".")[0],))
-
-
 def birth_time(path):
     """Creation time of a file in seconds since the epoch."""
     libc = ctypes.CDLL(ctypes.util.find_library("c"), use_errno=True)
@@ -66,58 +55,86 @@ def birth_time(path):
     return seconds + nanoseconds * 1e-9
 
 
-def run_minutes(command, started=birth_time):
-    """The bench's own cpu_min where it prints one, else the wall time of its log."""
+def label(folder, command):
+    """Bench name for a run under spec/BENCH/RUN, else the tool's folder and log name."""
+    parts = command.parent.relative_to(folder).parts
+    if "spec" in parts:
+        index = len(parts) - 1 - parts[::-1].index("spec")
+        if index + 1 < len(parts):
+            return "/".join(parts[:index] + (parts[index + 1],))
+    log = command.name[:-len(COMMAND_SUFFIX)]
+    return "/".join(parts + (log.split(".")[0],))
+
+
+def read_run(command, started):
+    """(start, end, the bench's own cpu_min or None) of the run that command started."""
     log = command.with_name(command.name[:-len(COMMAND_SUFFIX)])
     if not log.is_file():
         raise CpuError(f"{command} has no log {log.name}")
-    printed = OWN_CPU.findall(log.read_text(errors="replace"))
-    if printed:
-        try:
-            minutes = float(printed[-1])
-        except ValueError:
-            raise CpuError(f"{log}: unreadable cpu_min {printed[-1]!r}") from None
-        if not math.isfinite(minutes) or minutes < 0:
-            raise CpuError(f"{log}: cpu_min = {printed[-1]}")
-        return minutes, True
-    span = log.stat().st_mtime - started(log)
-    if span < 0:
+    start, end = started(log), log.stat().st_mtime
+    if end < start:
         raise CpuError(f"{log} was last written before it was created")
-    return span / 60, False
+    printed = OWN_CPU.findall(log.read_text(errors="replace"))
+    if not printed:
+        return start, end, None
+    try:
+        minutes = float(printed[-1])
+    except ValueError:
+        raise CpuError(f"{log}: unreadable cpu_min {printed[-1]!r}") from None
+    if not math.isfinite(minutes) or minutes < 0:
+        raise CpuError(f"{log}: cpu_min = {printed[-1]}")
+    return start, end, minutes
 
 
-def bench_minutes(folder, started=birth_time):
-    """{label: (minutes, runs, runs with their own cpu_min)} for one configuration's folder."""
-    folder = pathlib.Path(folder)
-    if not folder.is_dir():
-        raise CpuError(f"{folder}: no such folder")
+def core_shares(spans, cores):
+    """CPU seconds of each (start, end) span, every run on a core of its own until more run
+    at once than there are cores, which then share them evenly."""
+    edges = sorted({time for span in spans for time in span})
+    shares = [0.0] * len(spans)
+    for low, high in zip(edges, edges[1:]):
+        running = [i for i, (start, end) in enumerate(spans) if start <= low and end >= high]
+        for i in running:
+            shares[i] += (high - low) * min(1.0, cores / len(running))
+    return shares
+
+
+def collect(folders, started=birth_time):
+    """Every run under the folders, as (configuration/label, start, end, own cpu_min)."""
+    runs = []
+    for folder in map(pathlib.Path, folders):
+        if not folder.is_dir():
+            raise CpuError(f"{folder}: no such folder")
+        commands = sorted(folder.rglob(f"*{COMMAND_SUFFIX}"))
+        if not commands:
+            raise CpuError(f"{folder}: no runs")
+        for command in commands:
+            runs.append((f"{folder.name}/{label(folder, command)}", *read_run(command, started)))
+    return runs
+
+
+def bench_minutes(runs, cores):
+    """{label: (minutes, runs, runs with their own cpu_min)}; a run without its own cpu_min
+    counts its share of the cores while it ran."""
+    shares = core_shares([(start, end) for _, start, end, _ in runs], cores)
     totals = {}
-    for command in sorted(folder.rglob(f"*{COMMAND_SUFFIX}")):
-        name = label(folder, command)
-        minutes, own = run_minutes(command, started)
-        total, runs, owned = totals.get(name, (0.0, 0, 0))
-        totals[name] = (total + minutes, runs + 1, owned + int(own))
-    if not totals:
-        raise CpuError(f"{folder}: no runs")
+    for (name, _, _, own), share in zip(runs, shares):
+        minutes = share / 60 if own is None else own
+        total, count, owned = totals.get(name, (0.0, 0, 0))
+        totals[name] = (total + minutes, count + 1, owned + int(own is not None))
     return totals
 
 
-def report(folders, started=birth_time):
+def report(totals):
     lines = []
-    whole = 0.0
-    for folder in folders:
-        totals = bench_minutes(folder, started)
-        config = pathlib.Path(folder).name
-        for name, (minutes, runs, owned) in sorted(totals.items(), key=lambda item: -item[1][0]):
-            if owned == runs:
-                source = "cpu_min"
-            elif owned == 0:
-                source = "wall"
-            else:
-                source = f"cpu_min of {owned}, wall of {runs - owned}"
-            lines.append(f"{config}/{name} = {minutes:.2f} min ({runs} runs, {source})")
-            whole += minutes
-    lines.append(f"benches_total = {whole:.2f} min")
+    for name, (minutes, runs, owned) in sorted(totals.items(), key=lambda item: -item[1][0]):
+        if owned == runs:
+            source = "cpu_min"
+        elif owned == 0:
+            source = "wall time"
+        else:
+            source = f"cpu_min of {owned}, wall time of {runs - owned}"
+        lines.append(f"{name} = {minutes:.2f} min ({runs} runs, {source})")
+    lines.append(f"benches_total = {sum(minutes for minutes, _, _ in totals.values()):.2f} min")
     return lines
 
 
@@ -125,9 +142,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", metavar="FOLDER",
                         help="a configuration's run folder, such as build/signoff/lakhv")
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)),
+                        help="cores that the runs shared (default: those this process may use)")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        lines = report(args.folders)
+        if args.cores < 1:
+            raise CpuError(f"{args.cores} cores")
+        lines = report(bench_minutes(collect(args.folders), args.cores))
     except (CpuError, OSError) as error:
         print(f"cpu_time.py: {error}", file=sys.stderr)
         return 1
