@@ -46,6 +46,10 @@ Cready READY 0 20f
 
 .control
 set num_threads=1
+
+* ngspice cuts trtol from 7 to 1 once a deck holds XSPICE devices, which doubled the time
+* points of the co-simulated runs around every clock edge. Keep the transistor runs' value.
+set xtrtol=7
 run
 
 * supply currents on the simulator's own time points, since a resampled grid loses the edges
