@@ -21,11 +21,13 @@ CHANGE_DELAY = 2e-9
 EDGE = 1e-9
 READ_AHEAD = 3e-9
 
-# trip point search, in volts at INP - VREF
+# Trip point search, in volts at INP - VREF. Each bracket is about the spread of its trip
+# point (offsets before trim of up to 8.5 mV, residuals under 1 mV, steps within 0.4 mV of
+# LSB_GUESS) and doubles when it misses, so no decision is spent on a wide first bracket.
 RESOLUTION = 0.02e-3
-BEFORE_HALF_WIDTH = 16e-3
-AFTER_HALF_WIDTH = 8e-3
-NEIGHBOUR_HALF_WIDTH = 2e-3
+BEFORE_HALF_WIDTH = 4e-3
+AFTER_HALF_WIDTH = 1.25e-3
+NEIGHBOUR_HALF_WIDTH = 0.5e-3
 LSB_GUESS = 1.0e-3
 LIMIT = 80e-3
 

@@ -96,6 +96,17 @@ def test_measure_known_answer(offset, code, residual):
     assert figures["lsb_mv"] == pytest.approx(1.2, abs=0.1)
 
 
+@pytest.mark.parametrize("offset, lsb, decisions", [(1.07e-3, 0.8e-3, 33), (-8.4e-3, 1.3e-3, 34),
+                                                    (0.3e-3, 0.8e-3, 22)])
+def test_measure_decision_count(offset, lsb, decisions):
+    # 40 decisions each with brackets of 16, 8 and 2 mV
+    count = []
+    search, at_code = stub_decisions(offset, lsb)
+    trim.measure(lambda code: count.append(code) or search(code),
+                 lambda code, x: count.append(code) or at_code(code, x))
+    assert len(count) == decisions
+
+
 def test_measure_reports_the_larger_step_of_an_uneven_dac():
     # the step from 20 to 21 is 2.0 mV, every other one 1.2 mV
     def trip(code):
