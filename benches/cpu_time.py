@@ -98,8 +98,22 @@ def core_shares(spans, cores):
     return shares
 
 
+def wrappers(runs):
+    """Indices of runs that only wait for others, such as a planted fault's whole sign-off:
+    another run lies in a folder below theirs and within their time."""
+    found = set()
+    for i, (_, folder, start, end, _) in enumerate(runs):
+        for _, inner, inner_start, inner_end, _ in runs:
+            if (inner != folder and folder in inner.parents
+                    and start <= inner_start and inner_end <= end):
+                found.add(i)
+                break
+    return found
+
+
 def collect(folders, started=birth_time):
-    """Every run under the folders, as (configuration/label, start, end, own cpu_min)."""
+    """Every run under the folders that does work of its own, as
+    (configuration/label, folder, start, end, own cpu_min)."""
     runs = []
     for folder in map(pathlib.Path, folders):
         if not folder.is_dir():
@@ -108,16 +122,18 @@ def collect(folders, started=birth_time):
         if not commands:
             raise CpuError(f"{folder}: no runs")
         for command in commands:
-            runs.append((f"{folder.name}/{label(folder, command)}", *read_run(command, started)))
-    return runs
+            runs.append((f"{folder.name}/{label(folder, command)}", command.parent,
+                         *read_run(command, started)))
+    skipped = wrappers(runs)
+    return [run for i, run in enumerate(runs) if i not in skipped]
 
 
 def bench_minutes(runs, cores):
     """{label: (minutes, runs, runs with their own cpu_min)}; a run without its own cpu_min
     counts its share of the cores while it ran."""
-    shares = core_shares([(start, end) for _, start, end, _ in runs], cores)
+    shares = core_shares([(start, end) for _, _, start, end, _ in runs], cores)
     totals = {}
-    for (name, _, _, own), share in zip(runs, shares):
+    for (name, _, _, _, own), share in zip(runs, shares):
         minutes = share / 60 if own is None else own
         total, count, owned = totals.get(name, (0.0, 0, 0))
         totals[name] = (total + minutes, count + 1, owned + int(own is not None))

@@ -81,6 +81,25 @@ def test_fault_runs_keep_their_prefix(tmp_path):
     assert minutes([folder]) == {"lakhv/faults/missing_unit/divider": pytest.approx((0.2, 1, 0))}
 
 
+def test_a_fault_run_that_waits_for_its_benches_is_left_out(tmp_path):
+    folder = tmp_path / "lakhv_pump"
+    place(folder, "faults/normal_vt/build.log", "deck_run.log", 6.0)
+    place(folder, "faults/normal_vt/run.log", "deck_run.log", 100.0, START + 10)
+    place(folder, "faults/normal_vt/run/cells/lakhv_pump/extract.log", "deck_run.log", 4.0,
+          START + 12)
+    place(folder, "faults/normal_vt/run/spec/pump_open/ss_hot/run.log", "deck_run.log", 90.0,
+          START + 18)
+    # drc runs side by side with pump_open, in sibling folders, and stays in
+    place(folder, "drc/main.log", "deck_run.log", 60.0, START + 20)
+    place(folder, "drc/magic_drc.log", "deck_run.log", 30.0, START + 30)
+    totals = minutes([folder], cores=4)
+    assert "lakhv_pump/faults/normal_vt/run" not in totals
+    assert totals["lakhv_pump/faults/normal_vt/run/pump_open"] == pytest.approx((1.5, 1, 0))
+    assert totals["lakhv_pump/faults/normal_vt/build"] == pytest.approx((0.1, 1, 0))
+    assert totals["lakhv_pump/drc/main"] == pytest.approx((1.0, 1, 0))
+    assert totals["lakhv_pump/drc/magic_drc"] == pytest.approx((0.5, 1, 0))
+
+
 def test_garbled_cpu_fails(tmp_path):
     folder = tmp_path / "lakhv"
     place(folder, "spec/hvgen/tt/command.log", "garbled_command.log", 30.0)
