@@ -27,6 +27,26 @@ VHOLD vh 0 pwl(0 0 2u 0 22u 8.0 40u 8.0 41u 8.4 55u 8.4 56u 7.6 70.2u 7.6)
 + v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.g4) v(xpump.g5) v(xpump.go)
 + v(xpump.m2) v(xpump.m3) v(xpump.m4) v(xpump.m5)
 
+* charge through the pump's wells, on the schematic only
+* Magic renumbers the extracted pump's devices, so their junction currents have no name that
+* this deck could save. Run with --schematic --at well_probes=1 to print well_charge_pc, the
+* net charge from every pump PMOS's p+ diffusions into its n-well (BSIM4 ibd + ibs) from the
+* supply ramp to 30 us, and well_charge_held_pc over the plateau at 8.0 V.
+.param well_probes = 0
+.csparam well_probes = {well_probes}
+.save @m.xpump.xmh.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xmh.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xs5.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xs5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xw5a.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xw5a.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xw5b.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xw5b.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xpo.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xpo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xmo.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xmo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+.save @m.xpump.xwo.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xpump.xwo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+
 * Steps of at most 2 ns. The edges still get the simulator's own short steps. Against 0.5 ns
 * the delivered current moved 0.14% and every stress figure under 2 mV at tt (99 against 180
 * CPU seconds); in the CI runs of 16abd32 and 596f5d5 the current moved under 0.1% at ss_hot
@@ -68,6 +88,29 @@ echo "vn2_max = $&vn2_max"
 echo "vn3_max = $&vn3_max"
 echo "vn4_max = $&vn4_max"
 echo "vn5_max = $&vn5_max"
+
+* charge through the wells, positive into a well
+if well_probes > 0.5
+  let ijunc = 0*v(vout)
+  let ijunc = ijunc + @m.xpump.xmh.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xmh.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xp2.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xp3.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xp4.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xp5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xs5.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xs5.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xw5a.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xw5a.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xw5b.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xw5b.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xpo.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xpo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xmo.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xmo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  let ijunc = ijunc + @m.xpump.xwo.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpump.xwo.msky130_fd_pr__pfet_g5v0d10v5[ibs]
+  meas tran well_charge integ ijunc from=0 to=30u
+  meas tran well_charge_held integ ijunc from=30.1u to=40.1u
+  let well_charge_pc = 1e12*well_charge
+  let well_charge_held_pc = 1e12*well_charge_held
+  echo "well_charge_pc = $&well_charge_pc"
+  echo "well_charge_held_pc = $&well_charge_held_pc"
+end
 .endc
 
 * device stress over the whole run

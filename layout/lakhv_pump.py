@@ -40,50 +40,70 @@ CAP_X0 = 0
 # own stage's capacitor. Side devices stand beside the capacitor row, the header left of C1
 # and the output transfer right of C5, with their gate x from that capacitor's outer edge.
 # The left and right nets are the source and drain in either order.
+# Each stage's series native and the stack that empties its node stand in a ring of their own,
+# right of the stage's inverter PMOS.
 DEVICES = [
     # header
     ("XMH", "p", 30, 0.5, "VDD", "ENB", "n0", "header", -6.0),
 
     # stage 1
-    ("XN1", "n", 1.5, 0.5, "n0", "n1", "g1", "ring1", 3.0),
-    ("XS1", "nvt", 2, 0.9, "n0", "g1", "n1", "ring1", 7.0),
+    ("XN1", "n", 1.5, 0.5, "a1", "n1", "g1", "ring1", 3.0),
+    ("XS1", "n", 2, 0.5, "n0", "g1", "n1", "ring1", 7.0),
     ("XP1", "p", 3, 0.5, "n2", "n1", "g1", "well1", 14.0),
+    ("XA1", "nvt", 4, 0.9, "n0", "n2", "a1", "ringa1", 20.0),
+    ("XE1C", "n", 0.42, 1, "n1", "VDD", "e1", "ringa1", 23.5),
+    ("XE1S", "n", 0.42, 1, "e1", "ENB", "VSS", "ringa1", 26.5),
 
     # stage 2
-    ("XN2", "n", 1.5, 0.5, "n1", "n2", "g2", "ring2", 3.0),
+    ("XN2", "n", 1.5, 0.5, "a2", "n2", "g2", "ring2", 3.0),
     ("XS2", "nvt", 2, 0.9, "n1", "g2", "n2", "ring2", 7.0),
     ("XP2", "p", 3, 0.5, "n3", "n2", "g2", "well2", 14.0),
+    ("XA2", "nvt", 4, 0.9, "n1", "n3", "a2", "ringa2", 20.0),
+    ("XE2C", "n", 0.42, 1, "n2", "VDD", "e2", "ringa2", 23.5),
+    ("XE2S", "n", 0.42, 1, "e2", "ENB", "VSS", "ringa2", 26.5),
 
     # stage 3
-    ("XN3", "n", 1.5, 0.5, "n2", "n3", "g3", "ring3", 3.0),
+    ("XN3", "n", 1.5, 0.5, "a3", "n3", "g3", "ring3", 3.0),
     ("XS3", "nvt", 2, 0.9, "n2", "g3", "n3", "ring3", 7.0),
     ("XP3", "p", 3, 0.5, "n4", "n3", "g3", "well3", 14.0),
+    ("XA3", "nvt", 4, 0.9, "n2", "n4", "a3", "ringa3", 20.0),
+    ("XE3C", "n", 0.42, 1, "n3", "VDD", "e3", "ringa3", 23.5),
+    ("XE3S", "n", 0.42, 1, "e3", "ENB", "VSS", "ringa3", 26.5),
 
     # stage 4
-    ("XN4", "n", 1.5, 0.5, "n3", "n4", "g4", "ring4", 3.0),
+    ("XN4", "n", 1.5, 0.5, "a4", "n4", "g4", "ring4", 3.0),
     ("XS4", "nvt", 2, 0.9, "n3", "g4", "n4", "ring4", 7.0),
     ("XP4", "p", 3, 0.5, "n5", "n4", "g4", "well4", 14.0),
+    ("XA4", "nvt", 4, 0.9, "n3", "n5", "a4", "ringa4", 20.0),
+    ("XE4C", "n", 0.42, 1, "n4", "VDD", "e4", "ringa4", 23.5),
+    ("XE4S", "n", 0.42, 1, "e4", "ENB", "VSS", "ringa4", 26.5),
 
     # stage 5, a PMOS switch in a well switched to the higher of n4 and n5
-    ("XN5", "n", 1.5, 0.5, "n3", "n4", "g5", "ring5", 3.0),
+    ("XN5", "n", 1.5, 0.5, "a5", "n4", "g5", "ring5", 3.0),
     ("XP5", "p", 3, 0.5, "n5", "n4", "g5", "well5", 9.3),
     ("XS5", "p", 8, 0.5, "n4", "g5", "n5", "well5s", 16.6),
     ("XW5A", "p", 4, 0.5, "n4", "n5", "w5", "well5s", 19.45),
     ("XW5B", "p", 4, 0.5, "n5", "n4", "w5", "well5s", 22.3),
 
     # output inverter, beside stage 5
-    ("XNO", "n", 1.5, 0.5, "n4", "n5", "go", "ringo", 28.0),
+    ("XNO", "n", 1.5, 0.5, "ao", "n5", "go", "ringo", 28.0),
     ("XPO", "p", 3, 0.5, "VOUT", "n5", "go", "wello", 34.8),
+
+    # stage 5's series native stands left of C5, so that n3 ends before VOUT begins on their track
+    ("XA5", "nvt", 4, 0.9, "n3", "w5", "a5", "ringa5", -6.0),
+    ("XAO", "nvt", 4, 0.9, "n4", "VOUT", "ao", "ringao", 41.0),
+    ("XE5C", "n", 0.42, 1, "n5", "VDD", "e5", "ringao", 44.5),
+    ("XE5S", "n", 0.42, 1, "e5", "ENB", "VSS", "ringao", 47.5),
 
     # output transfer and its well switch
     ("XMO", "p", 30, 0.5, "n5", "go", "VOUT", "wellos", 6.0),
-    ("XWO", "p", 4, 0.5, "n5", "VOUT", "wo", "wellos", 8.85),
+    ("XWO", "p", 12, 0.5, "n5", "VOUT", "wo", "wellos", 8.85),
 ]
 
 # Small capacitors (cap_mim_m3_1) in a row above the device strip: name, top net, bottom net,
 # side of the capm square, stage or side, x of the left edge as for the devices.
 SMALL_CAPACITORS = [
-    ("XCB1", "g1", "n2", 5, 1, 24.0),
+    ("XCB1", "g1", "n2", 7, 1, 24.0),
     ("XCB2", "g2", "n3", 5, 2, 24.0),
     ("XCB3", "g3", "n4", 5, 3, 24.0),
     ("XCB4", "g4", "n5", 5, 4, 24.0),
@@ -99,8 +119,10 @@ GROUPS = {
     "ring2": ("ring", "VSS", 2), "well2": ("well", "n3", 2),
     "ring3": ("ring", "VSS", 3), "well3": ("well", "n4", 3),
     "ring4": ("ring", "VSS", 4), "well4": ("well", "n5", 4),
-    "ring5": ("ring", "VSS", 5), "well5": ("well", "n5", 5), "well5s": ("well", "w5", 5),
-    "ringo": ("ring", "VSS", 5), "wello": ("well", "VOUT", 5),
+    "ring5": ("ring", "VSS", 5), "well5": ("well", "w5", 5), "well5s": ("well", "w5", 5),
+    "ringo": ("ring", "VSS", 5), "wello": ("well", "wo", 5),
+    "ringa1": ("ring", "VSS", 1), "ringa2": ("ring", "VSS", 2), "ringa3": ("ring", "VSS", 3),
+    "ringa4": ("ring", "VSS", 4), "ringa5": ("ring", "VSS", 5), "ringao": ("ring", "VSS", 5),
     "wellos": ("well", "wo", "right"),
 }
 
@@ -110,18 +132,22 @@ TRACKS = {
     "n0": 0, "n3": 0, "VOUT": 0,
     "n1": 1, "n4": 1,
     "n2": 2, "n5": 2,
-    "g1": 3, "g2": 3, "g3": 3, "g4": 3, "g5": 3, "go": 3, "ENB": 3,
-    "w5": 4, "wo": 4, "VDD": 4,
+    "g1": 3, "g2": 3, "g3": 3, "g4": 3, "g5": 3, "go": 3,
+    "w5": 4, "wo": 4,
+    "a1": 5, "a2": 5, "a3": 5, "a4": 5, "a5": 5,
+    "ao": 6, "e1": 6, "e2": 6, "e3": 6, "e4": 6, "e5": 6,
+    "ENB": 7,
+    "VDD": 8,
 }
 
 # Height of the capacitor row and of the track and device levels
 CAP_TOP = 94
-TRACK_Y = [102.5, 104.5, 106.5, 108.5, 110.5]
+TRACK_Y = [102.5, 104.5, 106.5, 108.5, 110.5, 112.5, 114.5, 116.5, 118.5]
 TRACK_WIDTH = 1.0
-STRIP_Y = 114.0       # bottom of every strip diffusion
+STRIP_Y = 122.0       # bottom of every strip diffusion
 STRIP_HEIGHT = 8.0    # tallest strip device (XS5)
 SIDE_TOP = 96.0       # top of every side diffusion
-SMALL_CAP_Y = 127.0   # bottom of every small capm
+SMALL_CAP_Y = 135.0   # bottom of every small capm
 PHASE_BUS_Y = {"PHI1": -4.0, "PHI2": -8.0}
 PHASE_BUS_WIDTH = 2.0
 
@@ -200,7 +226,8 @@ def via2(d, x, y):
 
 def mos(d, kind, w, l, x, y, up):
     """One MOS with its gate at x. The diffusion starts at y and grows up; its gate contact sits
-    below it, or above it when up is set. Returns the x and the met1 end of each terminal."""
+    below it, or above it when up is set. Returns the x, the met1 end towards the tracks and the
+    far end of each terminal."""
     left = x - l / 2 - SD_LENGTH
     right = x + l / 2 + SD_LENGTH
     d.box("diff", left, y, right, y + w)
@@ -220,8 +247,9 @@ def mos(d, kind, w, l, x, y, up):
     ends = {}
     for side, xs in (("left", x - l / 2 - 0.3), ("right", x + l / 2 + 0.3)):
         centres = licon_column(d, xs, y + 0.12, y + w - 0.12, True)
-        ends[side] = (xs, centres[-1] if up else centres[0])
-    ends["gate"] = (x, pad_y)
+        near, far = (centres[-1], centres[0]) if up else (centres[0], centres[-1])
+        ends[side] = (xs, near, far)
+    ends["gate"] = (x, pad_y, pad_y)
 
     # implants
     if kind == "p":
@@ -356,6 +384,7 @@ def draw():
         d.pin("met2", phase, x0, bus - PHASE_BUS_WIDTH / 2, x0 + 2, bus + PHASE_BUS_WIDTH / 2)
 
     # devices
+    ring_top = STRIP_Y + STRIP_HEIGHT + 0.7 + TAP_WIDTH
     extents = {}
     for name, kind, w, l, left, gate, right, group, gx in DEVICES:
         place = GROUPS[group][2]
@@ -367,7 +396,11 @@ def draw():
             x, y, up = stage_x[place] + gx, STRIP_Y, False
         ends = mos(d, kind, w, l, x, y, up)
         for side, net in (("left", left), ("gate", gate), ("right", right)):
-            tx, ty = ends[side]
+            tx, ty, far = ends[side]
+            # a grounded source goes up to the substrate rail over its ring
+            if net == "VSS":
+                d.box("met1", tx - 0.16, far, tx + 0.16, ring_top)
+                continue
             track_y = TRACK_Y[TRACKS[net]]
             d.box("met1", tx - 0.16, ty, tx + 0.16, track_y)
             via1(d, tx, track_y)
@@ -387,7 +420,6 @@ def draw():
         reach.setdefault(top, []).append(top_x)
 
     # substrate rings and n-well islands
-    ring_top = STRIP_Y + STRIP_HEIGHT + 0.7 + TAP_WIDTH
     rail = [None, None]
     strip = [1e9, -1e9]
     for group, (x0, y0, x1, y1, up) in extents.items():
