@@ -59,8 +59,8 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
    well, and 6.6 uA of the 33.1 uA delivered into 8.0 V flowed from the p+
    source into the well (a 0 V source in the body lead). In silicon that
    junction is the emitter of a substrate PNP, so the current would not reach
-   VOUT. We made three attempts, each a pump_load run at ss_hot with the
-   forward bias of every pump PMOS printed.
+   VOUT. We made four attempts, each a pump_load run with the forward bias of
+   every pump PMOS printed (ss_hot for the first three).
 
    1. A cross-coupled pair switching each of the wells of XS5 and XMO to the
       higher end. The body current fell to under 1 nA, but the pairs hand over
@@ -79,13 +79,65 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
       inverter PMOS between their two rails were tried as well and moved the
       start-up peak to the new switches, so they were left out.
 
-   As built, every p+ junction of the schematic pump stays under 0.27 V while
-   VOUT is held at 8.0 V, at ss_hot, ss_cold and ff_cold. The extracted pump
-   reaches 0.39 to 0.48 V there (XP1, and XMO at ss_hot). During the start-up, while
-   the stage nodes are still out of order (n<k-1> above n<k+1> for a few
-   cycles), inverter outputs and n5 rise up to 1.1 V above their wells for a
-   few nanoseconds, so the whole-run rows stay unmet and are listed in
-   ``signoff/pending`` with that figure.
+   After the third attempt every p+ junction of the schematic pump stayed
+   under 0.27 V while VOUT was held at 8.0 V, and the extracted pump reached
+   0.39 to 0.48 V there (XP1, and XMO at ss_hot). During the start-up the stage
+   profile still falls along the chain, so n<k-1> stands above n<k+1>, and
+   each inverter's NMOS drove its switch gate up to n<k-1>, forward over the
+   inverter's PMOS well. The BSIM4 junction currents of the schematic pump
+   (pump_load with ``--at well_probes=1``) put 32.4 pC into the wells up to
+   30 us at ss_hot, 13.6 pC at ff_cold and 5.1 pC at ss_cold.
+
+   4. A 4/0.9 native in series with every inverter's NMOS, gated by that
+      inverter's well. On stage 1 the native's source is VDD, so its body
+      effect left g1 a few hundred mV above VDD, where the native switch XS1
+      leaked back and the drive at ss_hot fell by 8%. XS1 is now a 2/0.5
+      normal-threshold device, which stays off there and with about 2 VCLK on
+      its gate keeps the drive within 1% (34.8 against 35.0 uA, schematic).
+      XP5 moved into XS5's well and XPO into XMO's, since coupling lifted g5
+      and go up to 0.64 V and 1.08 V over their old wells, and XWO grew from
+      4/0.5 to 12/0.5, and XCB1 from 5 x 5 to 7 x 7. The charge into the
+      wells up to 30 us fell to 0.11 pC at ss_hot and under 0.001 pC at tt,
+      ss_cold and ff_cold (schematic). The extracted drive into 8.0 V went
+      from 33.7 to 32.6 uA at ss_hot and from 34.5 to 34.8 uA at ff_cold, and
+      the extracted open loop at ss_hot from 9.97 to 9.86 V.
+
+   As built, the forward bias over the whole pump_load run is still 0.63 to
+   0.78 V, and 0.46 to 0.49 V with the output held at 8.0 V (extracted,
+   ss_hot and ff_cold), so the rows stay unmet and are listed in
+   ``signoff/pending``. During the start-up the extracted inverters XP1 to
+   XP4 reach 0.6 to 0.78 V, where the schematic's stayed at 0.27 to 0.35 V
+   (ff_cold). XMO's and XWO's p+ on n5 is the largest on the schematic:
+   during the start-up XWO, gated by VOUT, carries wo down with n5 on every
+   cycle, and on each 0.3 ns rising edge of PHI1 the 200 fF that holds wo
+   lags n5 by up to 0.77 V (0.63 V extracted) for under a nanosecond. A
+   well held through a switch gated by go, with XPO pulling go up to that
+   well, stopped the output transfer altogether (-0.1 uA into 8.0 V, n5 at
+   12.3 V, ff_cold, schematic) and was dropped.
+
+Pump locked up by a series native (pump_load, ff_cold, extracted)
+   With XA5, the series native under stage 5's inverter, gated by n5, the
+   extracted pump delivered 17.1 uA into 8.0 V at ff_cold and 31.3 uA at
+   8.4 V later in the same run. With n5 held near VOUT, n5 - n3 fell to
+   0.45 V in stage 5's transfer phase, under the native's threshold with its
+   body 6 V down, so g5 stayed 1 V above n3, XS5 passed little and n5 stayed
+   low. XA5 now takes its gate from w5, which follows n4 in that phase, and
+   the same run gives 34.8 uA (34.5 uA before the series natives).
+
+Junction currents of the extracted pump (pump_load, extracted)
+   Magic renumbers the extracted devices, so ``@m.xpump.xp1...[ibd]`` does not
+   exist there, and ngspice's ``meas ... integ`` of the missing vector printed
+   0 with ``from=nan`` instead of failing. pump_load reads the well charge only
+   on the schematic, behind the parameter ``well_probes``, and a run with it
+   on the extracted pump fails.
+
+Stale stage charge after a short reset (open loop with a reset, tt)
+   With RSTN low for 2 us during the hold, the divider emptied VOUT but n4 and
+   n5 kept 3.3 and 1.7 V, and at the next release n4 - n3 reached 5.47 V. Each
+   stage node now has a stack of two 0.42/1 devices to VSS, the lower gated by
+   ENB and the upper by VDD. In an open-loop run held for 8 us with a 1/0.5
+   discharge on VOUT (tt, schematic) every node was under 25 mV after 2 us,
+   and n5 - VOUT stayed within -1.9 and +1.8 V while both fell.
 
 Extracted open loop 9.77 V (pump_open, ss_hot, extracted)
    The bootstrap capacitors cost about 0.3 V of open loop and the drawn pump
