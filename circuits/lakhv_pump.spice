@@ -9,12 +9,17 @@ XMH n0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=18 as=18 pd=61.2 p
 * Switches are 2/0.9 natives. The forward transfer has a whole half period, but at every
 * edge a switch is briefly on backwards, and that lost charge scales with its width.
 * Inverters are 3/0.5 and 1.5/0.5, a few fF of gate to drive.
-* Each inverter's NMOS reaches its source through a 4/0.9 native XA<k> gated by the inverter's
-* PMOS well (VOUT for the output inverter, whose well wo stands above VOUT). During the start-up the stage profile still falls along the chain, so n<k-1>
-* stands above n<k+1>, and the inverter alone drove g<k> up to n<k-1>, forward over the PMOS
-* well (13.6 pC through the wells at ff_cold and 32.4 pC at ss_hot, pump_load on the
-* schematic). The native stops g<k> near its gate, the well, and in regulation it sees about
-* 2 VCLK of gate drive.
+* Each inverter's NMOS but XN4's reaches its source through a 4/0.9 native XA<k> gated by a node
+* at or above the inverter's PMOS well: n<k+1> on stages 1 to 3, and w5, the higher of n4
+* and n5, on stage 5 and the output. During the start-up the stage profile still falls along
+* the chain, so n<k-1> stands above n<k+1>, and the inverter alone drove g<k> up to n<k-1>,
+* forward over the PMOS well. The native stops g<k> near its gate, and in regulation it sees
+* about 2 VCLK of gate drive.
+* Stage 4 has none. n5 is held near VOUT by the output transfer, so during a start-up it
+* stands below n3, and an XA4 gated by n5 was cut off, left XS4 half on and let the pump
+* creep: VOUT 2.85 V 15.6 us after release at tt, where without it VOUT is within 2% 17.3 us
+* after release (rereset, schematic). Gated by w5 it started as fast as without it and moved
+* as much charge into the wells (pump_load, schematic), so it was left out.
 * Each switch gate g<k> is bootstrapped to n<k+1> by a 5 x 5 MIM (about 50 fF). Both rails of
 * its inverter move with that phase, and on a 0.5 ns falling edge the inverter alone left
 * g<k> up to 0.7 V above its PMOS well. The bootstrap keeps it under 0.25 V in regulation
@@ -28,7 +33,9 @@ XMH n0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=18 as=18 pd=61.2 p
 * other inverters' NMOS do, and with 5 x 5 the extracted g1 rose 0.47 V over n2 there.
 * XS1 has a normal threshold. XA1's source is n0 at VDD, so its threshold with the body VDD
 * down leaves g1 a few hundred mV above VDD while n1 is high. A native XS1 leaked back from
-* n1 there and cost 8% of the drive at ss_hot. The normal threshold stays off, and with about
+* n1 there and cost 8% of the drive at ss_hot, and in the cold start after a reset it took
+* the pump 32.3 us after release to 98% at ff_cold and left it at 6.3 V at ss_cold
+* (rereset, schematic, no series natives). The normal threshold stays off, and with about
 * 2 VCLK on its gate the 2/0.5 keeps the drive within 1% of the all-native pump.
 XS1 n1 g1 n0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XP1 g1 n1 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
@@ -60,8 +67,7 @@ XC3B n3 m3 sky130_fd_pr__cap_mim_m3_2 w=94 l=94
 * stage 4 (PHI2)
 XS4 n4 g4 n3 VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XP4 g4 n4 n5 n5 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
-XN4 g4 n4 a4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2
-XA4 a4 n5 n3 VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XN4 g4 n4 n3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2
 XCB4 g4 n5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC4A m4 PHI2 sky130_fd_pr__cap_mim_m3_1 w=94 l=94
 XC4B n4 m4 sky130_fd_pr__cap_mim_m3_2 w=94 l=94
@@ -101,7 +107,12 @@ XC5B n5 m5 sky130_fd_pr__cap_mim_m3_2 w=94 l=94
 XMO VOUT go n5 wo sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=18 as=18 pd=61.2 ps=61.2
 XPO go n5 VOUT wo sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.8 as=1.8 pd=7.2 ps=7.2
 XNO go n5 ao VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.9 as=0.9 pd=4.2 ps=4.2
-XAO ao VOUT n4 VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* XAO takes its gate from w5. Gated by VOUT it was cut off while VOUT stood below n4 in the
+* start-up, so go was not pulled down and the pump locked near 1.3 V (rereset, ff_cold and
+* ss_cold, schematic and extracted). Gated by wo, XPO's well, it loaded that well, and with
+* the output held at 8.0 V n5 rose 0.54 V over wo against 0.48 V now (pump_load, ff_cold,
+* extracted).
+XAO ao w5 n4 VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * XMO's well holds the peak of n5
 * n5 starts each output transfer about 0.7 V above VOUT, under the threshold of any switch

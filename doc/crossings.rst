@@ -173,9 +173,8 @@ check that VOUT stood at 8.0 V before the reset, and ask for every stage node
 under 0.1 V at the second release, as after a cold start. One run takes 1.5 to
 2.2 CPU minutes.
 
-With the pump as it stands, which has nothing that drains its stage nodes in
-reset, the bench gave the figures below (extracted pump, schematic clock
-driver and divider).
+Before the pump emptied its stage nodes in reset, the bench gave the figures
+below (extracted pump, schematic clock driver and divider).
 
 .. list-table::
    :header-rows: 1
@@ -216,11 +215,55 @@ driver and divider).
      - 1.143 V
      - 1.191 V
 
-The largest native and gate voltages of the run are the step across XS4 and
-the gates beside it, 39 mV under the 5.5 V rating at tt. The rows
-``rereset_stage_empty`` and ``rereset_pwell_fwd`` fail at every corner. The
-forward bias reaches 0.83 to 1.09 V in a cold start alone (pump_load, CI run
-of 596f5d5, extracted), so that row needs the start-up repaired as well.
+The largest native and gate voltages of the run were the step across XS4 and
+the gates beside it, 39 mV under the 5.5 V rating at tt, and the rows
+``rereset_stage_empty`` and ``rereset_pwell_fwd`` failed at every corner.
+
+Each stage node now has a stack of two 0.42/1 devices to VSS that conducts
+while ENB is high, and the pump as built gives the figures below (runs of
+``signoff sim signoff/lakhv.toml rereset`` at each corner, extracted pump,
+schematic clock driver and divider). Every row of the bench is met but
+``rereset_pwell_fwd``, which is set by the start-up, the same in a cold start
+as after the reset, and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench rereset, pump as built)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VOUT before the reset
+     - 8.014 V
+     - 8.004 V
+     - 7.991 V
+     - 8.014 V
+   * - highest stage node at the second release
+     - 0.20 mV
+     - 0.14 mV
+     - 0.18 mV
+     - 0.27 mV
+   * - largest voltage between neighbouring stage nodes, after the cold start
+     - 3.42 V
+     - 3.46 V
+     - 3.42 V
+     - 3.37 V
+   * - the same after the second release
+     - 3.42 V
+     - 3.40 V
+     - 3.25 V
+     - 3.34 V
+   * - largest voltage on a native
+     - 4.63 V
+     - 3.92 V
+     - 4.02 V
+     - 5.00 V
+   * - largest p+ forward bias over the whole run
+     - 1.003 V
+     - 0.846 V
+     - 1.051 V
+     - 1.057 V
 
 The deck ``benches/rstn_pulse.sp`` (in ``benches/crossings.toml``, outside CI
 and ``make crossings``) runs the whole generator with the controller as the

@@ -96,24 +96,31 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
       its gate keeps the drive within 1% (34.8 against 35.0 uA, schematic).
       XP5 moved into XS5's well and XPO into XMO's, since coupling lifted g5
       and go up to 0.64 V and 1.08 V over their old wells, and XWO grew from
-      4/0.5 to 12/0.5, and XCB1 from 5 x 5 to 7 x 7. The charge into the
-      wells up to 30 us fell to 0.11 pC at ss_hot and under 0.001 pC at tt,
-      ss_cold and ff_cold (schematic). The extracted drive into 8.0 V went
-      from 33.7 to 32.6 uA at ss_hot and from 34.5 to 34.8 uA at ff_cold, and
-      the extracted open loop at ss_hot from 9.97 to 9.86 V.
+      4/0.5 to 12/0.5, and XCB1 from 5 x 5 to 7 x 7. In pump_load the charge
+      into the wells up to 30 us fell to 0.11 pC at ss_hot and under
+      0.001 pC at tt, ss_cold and ff_cold (schematic), but the same pump
+      locked or crept in the cold start after a reset (next note but one), so
+      XA4 was dropped and XAO is gated by w5 instead of VOUT. As built, the
+      charge into the wells up to 30 us is 24.9 pC at tt, 13.7 pC at ss_hot
+      and 22.8 pC at ff_cold (pump_load with ``--at well_probes=1``,
+      schematic), against 13.6 to 32.4 pC before the fourth attempt. The
+      extracted drive into 8.0 V is 32.7 uA at ss_hot and 34.8 uA at ff_cold
+      (33.7 and 34.5 uA before), and the extracted open loop at ss_hot
+      9.90 V (9.97 V before).
 
-   As built, the forward bias over the whole pump_load run is still 0.63 to
-   0.78 V, and 0.46 to 0.49 V with the output held at 8.0 V (extracted,
-   ss_hot and ff_cold), so the rows stay unmet and are listed in
-   ``signoff/pending``. During the start-up the extracted inverters XP1 to
-   XP4 reach 0.6 to 0.78 V, where the schematic's stayed at 0.27 to 0.35 V
-   (ff_cold). XMO's and XWO's p+ on n5 is the largest on the schematic:
+   As built, the forward bias over the whole pump_load run is 0.82 V at
+   ss_hot and 1.10 V at ff_cold (extracted), set by the start-up, and
+   0.48 V (ff_cold) and 0.58 V (ss_hot) with the output held at 8.0 V
+   (30 to 40 us, n5 over wo, extracted; 0.39 to 0.48 V before the fourth
+   attempt), so the rows stay unmet and are listed in ``signoff/pending``. XMO's and XWO's p+ on n5 is the largest:
    during the start-up XWO, gated by VOUT, carries wo down with n5 on every
    cycle, and on each 0.3 ns rising edge of PHI1 the 200 fF that holds wo
-   lags n5 by up to 0.77 V (0.63 V extracted) for under a nanosecond. A
-   well held through a switch gated by go, with XPO pulling go up to that
-   well, stopped the output transfer altogether (-0.1 uA into 8.0 V, n5 at
-   12.3 V, ff_cold, schematic) and was dropped.
+   lags n5 by up to 0.77 V (schematic) for under a nanosecond. A well held
+   through a switch gated by go, with XPO pulling go up to that well,
+   stopped the output transfer altogether (-0.1 uA into 8.0 V, n5 at
+   12.3 V, ff_cold, schematic) and was dropped. The extracted junction
+   charge cannot be read (next note but two), so the charge figures are the
+   schematic's.
 
 Pump locked up by a series native (pump_load, ff_cold, extracted)
    With XA5, the series native under stage 5's inverter, gated by n5, the
@@ -124,20 +131,32 @@ Pump locked up by a series native (pump_load, ff_cold, extracted)
    low. XA5 now takes its gate from w5, which follows n4 in that phase, and
    the same run gives 34.8 uA (34.5 uA before the series natives).
 
+Pump locked at a cold start after a reset (rereset, -40 C, extracted)
+   With a series native under every inverter, VOUT stood at 3.84 V
+   (ss_cold) and 2.09 V (ff_cold) 31 us after release, against 7.9 V, and the
+   schematic pump locked near 1.3 V at both cold corners and crept to 4.6 V
+   at tt. pump_load had not shown it: there the output is held from a ramp.
+   From a reset with every node at 0 V, XAO, gated by VOUT, was cut off while
+   VOUT stood below n4, so go was not pulled down, XMO passed little, n5 stayed
+   low, and stages 3 to 5 settled with 1 V or less of gate drive each. XA4,
+   gated by n5, which the output transfer holds near VOUT, was cut off the
+   same way and left XS4 half on (VOUT 2.85 V 15.6 us after release at tt).
+   XAO now takes its gate from w5, the higher of n4 and n5, and XA4 is left
+   out (XA4 gated by w5 started as fast and moved as much well charge). XAO
+   gated by wo started as well but loaded XPO's well: with the output held
+   at 8.0 V, n5 rose 0.54 V over wo at ff_cold against 0.48 V gated by w5
+   (pump_load, extracted). In the rereset bench VOUT is within 2% of 8.0 V
+   12.5 to 17.3 us after release at tt, ss_cold and ff_cold (schematic), and
+   rereset_held is met at every corner extracted (7.991 to 8.014 V). A native XS1 in the same start-up, without the series
+   natives, took 32.3 us to 98% at ff_cold and left VOUT at 6.3 V at
+   ss_cold, so XS1 keeps its normal threshold.
+
 Junction currents of the extracted pump (pump_load, extracted)
    Magic renumbers the extracted devices, so ``@m.xpump.xp1...[ibd]`` does not
    exist there, and ngspice's ``meas ... integ`` of the missing vector printed
    0 with ``from=nan`` instead of failing. pump_load reads the well charge only
    on the schematic, behind the parameter ``well_probes``, and a run with it
    on the extracted pump fails.
-
-Stale stage charge after a short reset (open loop with a reset, tt)
-   With RSTN low for 2 us during the hold, the divider emptied VOUT but n4 and
-   n5 kept 3.3 and 1.7 V, and at the next release n4 - n3 reached 5.47 V. Each
-   stage node now has a stack of two 0.42/1 devices to VSS, the lower gated by
-   ENB and the upper by VDD. In an open-loop run held for 8 us with a 1/0.5
-   discharge on VOUT (tt, schematic) every node was under 25 mV after 2 us,
-   and n5 - VOUT stayed within -1.9 and +1.8 V while both fell.
 
 Extracted open loop 9.77 V (pump_open, ss_hot, extracted)
    The bootstrap capacitors cost about 0.3 V of open loop and the drawn pump
@@ -152,12 +171,16 @@ Contact pitch in the first drawing (drc)
 
 Stage nodes left charged by a reset (rereset, extracted)
    With RSTN low for 2 us during the hold, the divider empties VOUT but the
-   pump keeps its charge, since its header is off and nothing else drains the
+   pump kept its charge, since its header is off and nothing else drained the
    stage nodes. At the next release at tt, n2 and n3 stood at 5.0 V, n4 at
    3.0 V and n5 at 1.5 V, and the first cycles put 5.46 V between n3 and n4,
-   across XS4 and the gates beside it (3.43 V after a cold start). The pump
-   is to empty every stage node while ENB is high, and the bench's rows hold
-   every node under 0.1 V at release.
+   across XS4 and the gates beside it (3.43 V after a cold start). Each stage
+   node now has a stack of two 0.42/1 devices to VSS, the lower gated by ENB
+   and the upper by VDD. In an open-loop run held for 8 us with a 1/0.5
+   discharge on VOUT (tt, schematic) every node was under 25 mV after 2 us,
+   and n5 - VOUT stayed within -1.9 and +1.8 V while both fell. The bench's
+   rows hold every node under 0.1 V at release, and the largest step after
+   the second release is 3.25 to 3.42 V at the four corners (extracted).
 
 A 2 us reset hid the fault (rereset, tt, extracted)
    The first version of the bench released the pump 2 us after the reset.

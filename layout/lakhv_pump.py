@@ -40,8 +40,8 @@ CAP_X0 = 0
 # own stage's capacitor. Side devices stand beside the capacitor row, the header left of C1
 # and the output transfer right of C5, with their gate x from that capacitor's outer edge.
 # The left and right nets are the source and drain in either order.
-# Each stage's series native and the stack that empties its node stand in a ring of their own,
-# right of the stage's inverter PMOS.
+# Each stage's series native (none on stage 4) and the stack that empties its node stand in a
+# ring of their own, right of the stage's inverter PMOS.
 DEVICES = [
     # header
     ("XMH", "p", 30, 0.5, "VDD", "ENB", "n0", "header", -6.0),
@@ -71,10 +71,9 @@ DEVICES = [
     ("XE3S", "n", 0.42, 1, "e3", "ENB", "VSS", "ringa3", 26.5),
 
     # stage 4
-    ("XN4", "n", 1.5, 0.5, "a4", "n4", "g4", "ring4", 3.0),
+    ("XN4", "n", 1.5, 0.5, "n3", "n4", "g4", "ring4", 3.0),
     ("XS4", "nvt", 2, 0.9, "n3", "g4", "n4", "ring4", 7.0),
     ("XP4", "p", 3, 0.5, "n5", "n4", "g4", "well4", 14.0),
-    ("XA4", "nvt", 4, 0.9, "n3", "n5", "a4", "ringa4", 20.0),
     ("XE4C", "n", 0.42, 1, "n4", "VDD", "e4", "ringa4", 23.5),
     ("XE4S", "n", 0.42, 1, "e4", "ENB", "VSS", "ringa4", 26.5),
 
@@ -91,7 +90,7 @@ DEVICES = [
 
     # stage 5's series native stands left of C5, so that n3 ends before VOUT begins on their track
     ("XA5", "nvt", 4, 0.9, "n3", "w5", "a5", "ringa5", -6.0),
-    ("XAO", "nvt", 4, 0.9, "n4", "VOUT", "ao", "ringao", 41.0),
+    ("XAO", "nvt", 4, 0.9, "n4", "w5", "ao", "ringao", 41.0),
     ("XE5C", "n", 0.42, 1, "n5", "VDD", "e5", "ringao", 44.5),
     ("XE5S", "n", 0.42, 1, "e5", "ENB", "VSS", "ringao", 47.5),
 
@@ -133,8 +132,8 @@ TRACKS = {
     "n1": 1, "n4": 1,
     "n2": 2, "n5": 2,
     "g1": 3, "g2": 3, "g3": 3, "g4": 3, "g5": 3, "go": 3,
-    "w5": 4, "wo": 4,
-    "a1": 5, "a2": 5, "a3": 5, "a4": 5, "a5": 5,
+    "w5": 4, "wo": 5,
+    "a1": 5, "a2": 5, "a3": 5, "a5": 5,
     "ao": 6, "e1": 6, "e2": 6, "e3": 6, "e4": 6, "e5": 6,
     "ENB": 7,
     "VDD": 8,
