@@ -106,7 +106,7 @@ meas tran step_first_v max step_top from=$&t_first to=$&t_second
 meas tran step_second_v max step_top from=$&t_second to=$&t_stop
 meas tran step43_second_v max step_43 from=$&t_second to=$&t_stop
 
-* back at 8.0 V after the second release
+* VOUT over the last 1 us, about 9 us into the second rise (printed only)
 let t_end = t_stop - 1u
 meas tran vout_end avg v(vout) from=$&t_end to=$&t_stop
 .endc

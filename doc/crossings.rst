@@ -170,8 +170,8 @@ extracted pump and the divider through that sequence. The pump charges 40 pF to
 a PHI1 pulse, and RST and PEN are released with the controller's timing. Its
 rows hold the stress figures over the whole run to the ratings at every corner,
 check that VOUT stood at 8.0 V before the reset, and ask for every stage node
-under 0.1 V at the second release, as after a cold start. One run takes 1.5 to
-2.2 CPU minutes.
+under 0.1 V at the second release, as after a cold start. Its four corners
+took 4.4 CPU minutes in the CI run of 12864da.
 
 Before the pump emptied its stage nodes in reset, the bench gave the figures
 below (extracted pump, schematic clock driver and divider).
@@ -270,25 +270,40 @@ and ``make crossings``) runs the whole generator with the controller as the
 kit's transistors and RSTN low from 34 to 36 us, so the controller calibrates
 again and releases the pump a second time. It prints the stress figures over
 the whole run and the mean 30 to 40 us after the second release. One run at
-ff_cold with the pump as it stands took 44.4 CPU minutes.
+ff_cold, before the pump emptied its stage nodes in reset, took 44.4 CPU
+minutes and gave the first column below. The second column is the pump as
+built (``signoff sim benches/crossings.toml rstn_pulse --corner ff_cold`` on
+commit 12864da, 33.6 minutes on one core of its own).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (rstn_pulse, ff_cold, extracted pump)
-     - Value
+     - Stage nodes kept
+     - Pump as built
    * - mean over 30 to 34 us, before the pulse
      - 8.010 V
+     - 8.018 V
    * - second release (PEN at half VDDL)
+     - 45.15 us
      - 45.15 us
    * - n3, n4 and n5 at the second release
      - 5.22, 3.32, 1.72 V
-   * - n3 above n4 after the second release
+     - 0.07, 0.28, 0.02 mV
+   * - largest voltage between n3 and n4 in the 2 us after the second release
      - 5.21 V
+     - 2.99 V
    * - mean and ripple 30 to 40 us after the second release
      - 8.016 V, 0.224 V
+     - 8.015 V, 0.206 V
    * - largest p+ forward bias over the whole run
      - 1.192 V
+     - 1.072 V
+   * - largest gate to source of a g5v0d10v5, and voltage on a native
+     - 
+     - 4.52 V, 4.99 V
 
-The step across XS4 and the forward bias agree with the bench ``rereset`` at
-ff_cold to 2 mV.
+Before the fix the step across XS4 and the forward bias agreed with the bench
+``rereset`` at ff_cold to 2 mV. With the pump as built the whole generator
+and the bench agree on the forward bias to 15 mV (1.072 against 1.057 V),
+and both leave every stage node under 0.3 mV at the second release.

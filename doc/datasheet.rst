@@ -3,7 +3,7 @@ Lakhv datasheet
 
 Lakhv makes a regulated 8.0 V rail for EEPROM program and erase from a 2.7 to
 3.6 V supply on SKY130. A five-stage charge-transfer-switch pump with native
-switches charges the output, a capacitive divider scales it down to the 1.2 V
+switches on its inner stages charges the output, a capacitive divider scales it down to the 1.2 V
 reference, and a clocked comparator decides on every cycle of the 5 MHz clock
 whether the next pump cycle runs. At every power-up a start-up controller in
 sky130_fd_sc_hd trims the comparator's offset by a binary search, and only then
@@ -28,7 +28,7 @@ Where the figures come from
 ---------------------------
 
 Unless a row says otherwise, a figure is from the whole sign-off run of
-``.ci/run`` on commit 596f5d5 (``make test``), at the four corners of the
+``.ci/run`` on commit 12864da (``make test``), at the four corners of the
 specification:
 
 .. list-table::
@@ -191,8 +191,9 @@ In run, the pump's output transfer happens while CLK is high, the comparator
 latches on the falling edge, and its decision runs or skips the very next
 cycle. The ripple is therefore one step plus the droop of one skipped cycle. A
 skipped cycle leaves PHI2 high and PHI1 low, so the idle pump sees no edge.
-Release comes about 9 us after RSTN rises (10.05 us from the start of the 1 us supply
-ramp in the benches).
+Release (PEN) comes about 9.1 us after RSTN rises (10.15 us from the start of the 1 us
+supply ramp in the benches), half a period after RST falls, so that PEN reaches the clock
+driver's latch half a period from the edges on which it closes.
 
 Electrical characteristics
 --------------------------
@@ -210,33 +211,33 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - Limit
      - Source
    * - Mean output over the 20 us hold
-     - 7.966 V (ss_cold)
-     - 8.003 V
-     - 8.015 V (ff_cold)
+     - 7.969 V (ss_cold)
+     - 8.002 V
+     - 8.011 V (ff_cold)
      - 7.84 to 8.16 V
      - schematic, extracted pump
    * - Ripple, peak to peak
-     - 0.200 V (ss_cold)
-     - 0.230 V
-     - 0.248 V (ss_hot)
+     - 0.204 V (ff_cold)
+     - 0.232 V
+     - 0.232 V (tt)
      - at most 0.4 V
      - schematic, extracted pump
    * - Highest output, first overshoot included
-     - 8.076 V
+     - 8.093 V (ss_cold)
      - 8.122 V
-     - 8.122 V (ff_cold)
+     - 8.124 V (ff_cold)
      - at most 8.6 V
      - schematic, extracted pump
    * - Rise from release to 98% of the mean
-     - 11.6 us (ss_hot)
-     - 14.6 us
-     - 25.4 us (ss_cold)
+     - 12.5 us (ss_hot)
+     - 17.3 us
+     - 25.9 us (ss_cold)
      - at most 40 us at ss_hot
      - schematic, extracted pump
    * - Supply current from VDD in regulation
-     - 107.8 uA (ss_hot)
-     - 109.3 uA
-     - 116.6 uA (ss_cold)
+     - 108.7 uA (tt)
+     - 108.7 uA
+     - 110.6 uA (ss_cold)
      - at most 220 uA at tt
      - schematic, extracted pump
    * - Supply current from VDDL in regulation
@@ -264,9 +265,9 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - at most 1.5 mV each
      - trim bench, schematic
    * - Trim step, mean plus 4.5 sigma
-     - 1.14 mV (ss_hot)
+     - 1.15 mV (ss_hot)
      - 1.17 mV
-     - 1.31 mV (ss_cold)
+     - 1.30 mV (ss_cold)
      - at most 1.5 mV
      - trim bench, schematic
    * - Comparator decision delay
@@ -282,21 +283,21 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - printed, an estimate from .noise
      - comp_noise, schematic
    * - Pump open loop under 10 uA
+     - 9.860 V, top node 10.30 V (ss_hot)
      - 
-     - 
-     - 9.969 V, top node 10.38 V
-     - at least 9.5 V at ss_hot
+     - 10.37 V, top node 10.82 V (ff_cold)
+     - at least 9.5 V at ss_hot; our own rows: top node at most 11 V and every MIM at most 5.0 V at ss_hot and ff_cold
      - pump_open, extracted
    * - Pump current into 8.0 V
-     - 33.7 uA (ss_hot)
-     - 
-     - 34.5 uA (ff_cold)
+     - 28.1 uA (ss_cold)
+     - 35.9 uA
+     - 35.9 uA (tt); 32.6 uA at ss_hot, 34.8 uA at ff_cold
      - at least 25 uA at ss_hot, at most 50 uA at ff_cold
      - pump_load, extracted
    * - Pump line, held at 7.6 and 8.4 V (Voc, Rout)
-     - 9.46 V, 61.0 kOhm (ss_cold)
-     - 11.51 V, 99.4 kOhm
-     - 11.51 V, 99.4 kOhm (tt); 10.99 V, 90.1 kOhm at ss_hot
+     - 9.99 V, 73.2 kOhm (ss_cold)
+     - 11.44 V, 98.2 kOhm
+     - 11.58 V, 105.7 kOhm (ff_cold); 10.87 V, 90.0 kOhm at ss_hot
      - 
      - model bench, extracted pump
    * - VCLK
@@ -342,40 +343,44 @@ pump benches, at every corner. The figures are the worst of the CI run.
    * - Device and voltage
      - Rating
      - Worst, hvgen
-     - Worst, pump open loop (ss_hot)
+     - Worst, pump open loop (ss_hot and ff_cold)
    * - g5v0d10v5, gate to source
      - 5.5 V
-     - 4.51 V (ff_cold)
-     - 3.54 V
+     - 4.52 V (ff_cold)
+     - 4.41 V (ff_cold)
    * - g5v0d10v5, drain to source and gate to drain
      - 10.5 V
      - 8.12 V
-     - 3.51 V
+     - 8.24 V (ss_hot)
    * - nfet_05v0_nvt, any two terminals
      - 5.5 V
-     - 4.51 V
-     - 3.54 V
+     - 4.99 V (ff_cold)
+     - 4.17 V (ff_cold)
    * - n+ diffusion or n-well above the substrate
      - 11 V
-     - 8.67 V
-     - 10.38 V
+     - 8.69 V
+     - 10.82 V (ff_cold)
    * - MIM capacitor
      - 5.0 V
-     - 3.63 V
-     - 4.39 V
+     - 3.64 V
+     - 4.67 V (ff_cold)
    * - 1.8 V devices of the analog blocks
      - 1.95 V
      - none left
      - 
    * - PMOS p+ forward bias over its own n-well
      - 0.3 V
-     - 1.14 V during start-up, 0.39 to 0.48 V in regulation (extracted)
+     - 1.07 V during start-up (ff_cold), 0.48 to 0.58 V in regulation (pump_load)
      - 
 
-The last row is not met (``signoff/pending``). During the start-up, while the
-stage nodes are still out of order, a junction of the extracted pump reaches
-1.14 V forward. In regulation the extracted pump still reaches 0.39 to 0.48 V
-(XP1, and XMO at ss_hot), where the schematic stays under 0.27 V.
+The last row is not met (``signoff/pending``) after four recorded attempts
+(``doc/failures.rst``). During the start-up, while the stage nodes are still
+out of order, a junction of the extracted pump reaches 0.86 (ss_hot) to
+1.07 V (ff_cold) forward. With the output held at 8.0 V the extracted pump
+still reaches 0.48 V (ff_cold) and 0.58 V (ss_hot), n5 over the well of XMO
+and XWO (pump_load from 30 to 40 us, ``signoff sim`` on commit 12864da). The
+figures in this section are from the CI run of commit 12864da, extracted
+pump, except where they say otherwise.
 
 Typical curves
 --------------
@@ -399,11 +404,11 @@ Typical curves
    :alt: layout of the pump
 
 ``doc/plots.py`` makes the first three from the sign-off run of ``.ci/run`` on
-commit 596f5d5 (``build/signoff/lakhv/spec``), the sweeps and the yield from
+commit 12864da (``build/signoff/lakhv/spec``), the sweeps and the yield from
 the model (``python3 model/sweeps.py``, on the parameter table that
-``model/characterise.py`` made from the block benches), and
+``model/characterise.py`` made from the block benches of commit 12864da), and
 ``layout/plot_layout.py`` the layout. Over the table (tt, ss and ff, 2.7 to
-3.6 V, -40 to 125 C) the model's mean stays within 7.975 to 8.031 V, and every
+3.6 V, -40 to 125 C) the model's mean stays within 7.965 to 8.026 V, and every
 one of its 1000-sample yield runs (seed 20261223, offset, ratio and
 comparator noise drawn, the noise an estimate from .noise) keeps all samples
 within 8.0 V +-2%. The sweeps scatter by a few millivolts from one point to
@@ -414,7 +419,8 @@ Application notes
 -----------------
 
 An EEPROM program or erase pulse can start once READY is high, which is at the
-first decision above the trip point, at most 25.4 us after release (ss_cold).
+first decision above the trip point, which comes with the rise: the rise to
+98% of the mean takes at most 25.9 us after release (ss_cold).
 The figures above are for the hold from 40 us to 60 us after release. Keep the load within 40 pF and 10 uA. A larger capacitance lowers the
 ripple and slows the rise, and a larger current lowers the mean by about one
 droop (I / (5 MHz x C_L)) more than the budget allows.
@@ -424,7 +430,7 @@ divider bench with the comparator on TAP measures a drift of TAP of -15 mV/ms
 (referred to VOUT) at tt, -79 mV/ms at ss_hot, and -126 mV/ms at the fast,
 hot, low-supply crossing (``doc/crossings.rst``). A falling TAP reads the
 output low, so the regulated output rises by that rate. From the model's
-means and these rates, the output stays within 8.0 V +-2% for 2.2 ms at ss,
+means and these rates, the output stays within 8.0 V +-2% for 2.3 ms at ss,
 2.7 V and 125 C, and for 1.0 ms at worst, at ff, 3.6 V and 125 C
 (``model/sweeps.py``, the drift extrapolated from the bench's 57 us hold). A
 longer pulse must restart the generator through RSTN, which takes 44 cycles
@@ -434,9 +440,10 @@ Known limits
 ------------
 
 If the comparator sticks with its decision below (EN high), the pump runs on
-every cycle and VOUT rises towards the open-loop voltage of the pump, 9.97 V at
-ss_hot and higher at the fast corners, beyond the 8.6 V row and, at ff_cold,
-towards the junction ratings. If it sticks above, the pump never runs and VOUT
+every cycle and VOUT rises towards the open-loop voltage of the pump, beyond
+the 8.6 V row: 9.86 V at ss_hot and 10.37 V at ff_cold under 10 uA, where the
+top stage node reaches 10.82 V against the 11 V junction rating and a MIM
+4.67 V against its 5.0 V (pump_open, extracted, CI run of 12864da). If it sticks above, the pump never runs and VOUT
 falls at 0.25 V/us under 10 uA. READY does not detect either case, so a
 system that needs it must watch VOUT itself.
 
@@ -445,6 +452,6 @@ the offset measured at ss_hot and 7.6 sigma at the other corners. Every sample
 of the mismatch run trims within 2 mV.
 
 During the start-up a p+ junction of the pump is forward-biased by up to
-1.14 V for a few nanoseconds at a time. The simulator counts that current as
+1.07 V for a few nanoseconds at a time, and in regulation by up to 0.58 V. The simulator counts that current as
 delivered. In silicon it feeds the substrate PNP, so the rise may be somewhat
 slower than simulated.

@@ -197,3 +197,94 @@ say extracted.
        model's 1% row with 0.02 to 0.09% at the four corners in that run.
      - divider ``trip_vout``; hvgen ``vout_mean`` at tt; model
        ``model_agreement`` at every corner
+
+Review of the drawn pump, the model and the flow
+------------------------------------------------
+
+A fourth review reran CI on a clean clone of the landing that completed the
+specification, ran seven held-out whole-generator cases and block studies on
+the extracted pump, each with ``signoff sim``, and found six faults that sat
+under met rows or in cases that no bench ran. G3 (the hold at 125 C) belongs
+to the long hold and is left to that work. The rest were repaired as below.
+Figures are from ``signoff sim`` runs of the bench named on this landing's
+pump, extracted unless they say schematic, or from the CI run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - On the extracted pump the p+ junctions reached 0.39 to 0.48 V forward
+       in regulation, where the README and ``signoff/pending`` said under
+       0.27 V, which held on the schematic only. During the start-up each
+       inverter's NMOS drove its switch gate up to n<k-1>, which stood above
+       the PMOS well n<k+1> while the stage profile still fell along the
+       chain.
+     - silicon drive and substrate current; a false claim in the docs
+     - The texts now quote the extracted figures. Fourth recorded attempt: a
+       4/0.9 native in series with the NMOS of the inverters of stages 1 to 3
+       (gated by n<k+1>), of stage 5 and of the output (gated by w5), and a
+       normal-threshold XS1. A native on stage 4, and one on the output gated
+       by VOUT, locked or slowed the start from a reset (``doc/failures.rst``)
+       and were left out. The charge into the wells up to 30 us is 25.1 pC at
+       tt, 13.8 pC at ss_hot, 0.80 pC at ss_cold and 23.0 pC at ff_cold
+       (schematic; 32.4, 5.1 and 13.6 pC at ss_hot, ss_cold and ff_cold
+       before). The forward bias is 0.48 to 0.58 V with the output held at
+       8.0 V (pump_load from 30 to 40 us) and 0.82 to 1.10 V over the whole
+       run (0.86 to 1.07 V in hvgen, CI run of 12864da), so the rows stay
+       unmet.
+     - rows ``pump_load_pwell_fwd``, ``hvgen_pwell_fwd`` and
+       ``rereset_pwell_fwd`` (0.3 V), listed in ``signoff/pending`` with
+       their figures; pump_load with ``--at well_probes=1`` prints
+       ``well_charge_pc`` on the schematic (Magic renumbers the extracted
+       devices, so the extracted charge cannot be read)
+   * - G2
+     - With the comparator stuck low the extracted pump at ff_cold reached a
+       top node of 10.887 V and 4.73 V across a MIM, and only ss_hot was
+       run.
+     - junction rating margin when regulation fails
+     - pump_open runs at ss_hot and ff_cold, and our own rows hold its top
+       node to 11 V and every MIM to 5.0 V at both. In the CI run of 12864da
+       the extracted pump at ff_cold reaches 10.37 V, a top node of 10.82 V
+       and 4.67 V across a MIM. The datasheet's known limits quote these
+       figures.
+     - pump_open at ff_cold, rows ``pump_open_top_node`` and
+       ``pump_open_mim`` in CI
+   * - G4
+     - RSTN low for 2 us during the hold left n4 and n5 at 3.3 and 1.7 V,
+       and the first cycles after the next release put 5.466 V across XS4 and
+       the gates beside it.
+     - 34 mV from the gate and native ratings at a mode change
+     - Each stage node has a stack of two 0.42/1 devices to VSS that
+       conducts while ENB is high. At the second release every node is under
+       0.3 mV, and the largest step between stages is 3.25 to 3.42 V, as
+       after a cold start (``doc/crossings.rst``).
+     - the bench ``rereset`` (clock driver, pump and divider pumped to 8.0 V,
+       reset for 2 us, released again) with its stress rows and
+       ``rereset_stage_empty`` at every corner in CI; the whole generator
+       with RSTN pulsed (``benches/rstn_pulse.sp``) once at ff_cold in
+       ``doc/crossings.rst``
+   * - G5
+     - PEN left the controller on the rising edge on which the clock
+       driver's latch closes, with 0.21 ns of hold margin at ff, -40 C,
+       2.7 V.
+     - a race at release by design
+     - PEN comes from a falling-edge flop that follows RST, half a period
+       from the latch's closing edges. The bench gives 100.35 to 101.28 ns of
+       hold and 98.73 to 99.66 ns of setup margin at the fast points and the
+       slow crossing, against a quarter period (50 ns).
+     - bench ``release`` in ``make crossings`` with its rows; the flow's
+       slack rows and the Icarus bench in CI
+   * - G6
+     - Over 100 samples at ss_cold the trim step's mean plus 4.5 sigma is
+       1.46 mV, against 1.31 mV over CI's 30.
+     - thin margin on the 1.5 mV step aim
+     - None needed. The README quotes both: 1.47 mV over 100 samples on
+       commit 12864da, whose trim search starts its brackets differently,
+       and 1.30 mV over CI's 30.
+     - trim, 100 samples at ss_cold, recorded in the README beside CI's 30

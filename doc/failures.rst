@@ -101,12 +101,16 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
       0.001 pC at tt, ss_cold and ff_cold (schematic), but the same pump
       locked or crept in the cold start after a reset (next note but one), so
       XA4 was dropped and XAO is gated by w5 instead of VOUT. As built, the
-      charge into the wells up to 30 us is 24.9 pC at tt, 13.7 pC at ss_hot
-      and 22.8 pC at ff_cold (pump_load with ``--at well_probes=1``,
-      schematic), against 13.6 to 32.4 pC before the fourth attempt. The
-      extracted drive into 8.0 V is 32.7 uA at ss_hot and 34.8 uA at ff_cold
+      charge into the wells up to 30 us is 25.1 pC at tt, 13.8 pC at ss_hot,
+      0.80 pC at ss_cold and 23.0 pC at ff_cold (pump_load with
+      ``--at well_probes=1``, schematic), against 32.4, 5.1 and 13.6 pC at
+      ss_hot, ss_cold and ff_cold before the fourth attempt. The extracted
+      drive into 8.0 V is 32.6 uA at ss_hot and 34.8 uA at ff_cold
       (33.7 and 34.5 uA before), and the extracted open loop at ss_hot
-      9.90 V (9.97 V before).
+      9.86 V (9.97 V before). The start-up is slower at tt: the whole
+      generator rises in 17.3 us against 14.6 us before, with a slow stretch
+      from about 1 to 4 V, and in 12.5 to 25.9 us at the other corners
+      (hvgen, CI runs of 12864da and 596f5d5).
 
    As built, the forward bias over the whole pump_load run is 0.82 V at
    ss_hot and 1.10 V at ff_cold (extracted), set by the start-up, and

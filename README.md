@@ -1,6 +1,6 @@
 # Lakhv
 
-Lakhv is a self-calibrating 8.0 V program and erase supply for an embedded EEPROM on SKY130. A five-stage charge-transfer-switch pump with native switches charges the output, a capacitive divider scales it down to the 1.2 V reference, and a clocked comparator decides on every cycle of the 5 MHz clock whether the next pump cycle runs. At every power-up a start-up controller in sky130_fd_sc_hd shorts the comparator inputs to the reference, trims the comparator's offset by a binary search on a 5-bit current DAC, and only then releases the pump.
+Lakhv is a self-calibrating 8.0 V program and erase supply for an embedded EEPROM on SKY130. A five-stage charge-transfer-switch pump with native switches on its inner stages charges the output, a capacitive divider scales it down to the 1.2 V reference, and a clocked comparator decides on every cycle of the 5 MHz clock whether the next pump cycle runs. At every power-up a start-up controller in sky130_fd_sc_hd shorts the comparator inputs to the reference, trims the comparator's offset by a binary search on a 5-bit current DAC, and only then releases the pump.
 
 ```
             VDDL domain (1.8 V)               |             VDD domain (2.7-3.6 V)                    VOUT (8 V)
@@ -16,28 +16,29 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 596f5d5 (`build/signoff/lakhv/spec/values.csv` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 12864da (`build/signoff/lakhv/spec/values.csv` and each bench's log). The pump is the extracted layout in every run (capacitance only). The comparator, divider and clock driver are schematics, and the controller is the kit's transistors at tt and its co-simulated gate netlist at the other corners. Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
-| Row of the specification | Limit | Result | Where | From |
+| Row of the specification | Limit | Result | Where | From, every row in the CI run of 12864da |
 |---|---|---|---|---|
 | Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all | schematic, extracted pump |
-| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.966 to 8.015 V (8.003 V at tt) | ss_cold to ff_cold | schematic, extracted pump |
-| Output ripple over the hold, peak to peak | at most 0.4 V | 0.200 to 0.248 V | worst ss_hot | schematic, extracted pump |
-| Highest output, first overshoot included | at most 8.6 V | 8.122 V | ff_cold | schematic, extracted pump |
-| Rise from release to within 2% of the mean | at most 40 us | 11.6 us | ss_hot | schematic, extracted pump |
-| Supply current in regulation | at most 220 uA | 109.3 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
+| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.969 to 8.011 V (8.002 V at tt) | ss_cold to ff_cold | schematic, extracted pump |
+| Output ripple over the hold, peak to peak | at most 0.4 V | 0.204 to 0.232 V | worst tt | schematic, extracted pump |
+| Highest output, first overshoot included | at most 8.6 V | 8.124 V | ff_cold | schematic, extracted pump |
+| Rise from release to within 2% of the mean | at most 40 us | 12.5 us | ss_hot | schematic, extracted pump |
+| Supply current in regulation | at most 220 uA | 108.7 uA (1.53 uA from VDDL) | tt | schematic, extracted pump |
 | Comparator offset after trim, 30 samples a corner | at most 2 mV | 0.95 mV | worst of 120 | schematic |
 | Comparator offset before trim (printed) | | up to 8.49 mV | ss_hot | schematic |
-| Pump open loop under 10 uA | at least 9.5 V | 9.969 V, top node 10.38 V | ss_hot | extracted |
-| Pump current into 8.0 V (stretch) | at least 25 uA | 33.7 uA | ss_hot | extracted |
+| Pump open loop under 10 uA | at least 9.5 V | 9.860 V, top node 10.30 V | ss_hot | extracted |
+| Our own rows, open loop with the comparator stuck low: top node at most 11 V, every MIM at most 5.0 V | | 10.82 V, 4.67 V (VOUT 10.37 V) | ff_cold | extracted |
+| Pump current into 8.0 V (stretch) | at least 25 uA | 32.6 uA | ss_hot | extracted |
 | Bias start-up | at most 5 us | 0.07 us | worst | schematic |
-| Model against transistors | at most 1% | 0.02 to 0.09% | every corner | model, schematic and extracted pump |
+| Model against transistors | at most 1% | 0.02 to 0.14% | every corner | model, schematic and extracted pump |
 | Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | RTL |
 | OpenROAD flow of the controller: violations | 0 | 0 | sky130hd | routed layout |
-| Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.77 ns, 0.245 ns | | routed, extracted |
-| Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.98 ns, 0.117 ns | | routed, extracted |
+| Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.76 ns, 0.391 ns | | routed, extracted |
+| Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.98 ns, 0.172 ns | | routed, extracted |
 
-The trim step over 30 samples has a mean of 0.85 to 0.89 mV and a sigma of 0.06 to 0.10 mV at the four corners, so its mean plus 4.5 sigma is 1.14 to 1.31 mV (worst at ss_cold), within 1.5 mV at every corner. A longer run of 100 samples at ss_cold (`signoff sim signoff/lakhv.toml trim --corner ss_cold --samples 100`, schematic) gives a mean of 0.902 mV and a sigma of 0.124 mV, so 1.46 mV, still within 1.5 mV but with less room than CI's 30 samples show. Its largest step is 1.21 mV and its largest residual offset 1.13 mV. The drawn pump (`doc/lakhv_pump_layout.png`) is 70,100 um2, with zero DRC errors and an LVS match. A p+ junction of the extracted pump reaches 1.14 V forward during the start-up and 0.39 to 0.48 V in regulation (XP1, and XMO at ss_hot), which is listed in `signoff/pending`. The figure of under 0.27 V in regulation held on the schematic only. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
+The trim step over 30 samples has a mean of 0.85 to 0.89 mV and a sigma of 0.06 to 0.10 mV at the four corners, so its mean plus 4.5 sigma is 1.15 to 1.30 mV (worst at ss_cold), within 1.5 mV at every corner. A longer run of 100 samples at ss_cold (`signoff sim signoff/lakhv.toml trim --corner ss_cold --samples 100` on commit 12864da, schematic) gives a mean of 0.906 mV and a sigma of 0.124 mV, so 1.47 mV, still within 1.5 mV but with less room than CI's 30 samples show (1.30 mV at ss_cold in the CI run above, 1.31 mV in that of 596f5d5; the review of commit f35f875 gave 1.46 mV over 100 samples). Its largest step is 1.26 mV and its largest residual offset 1.12 mV. The drawn pump (`doc/lakhv_pump_layout.png`) is 73,928 um2, with zero DRC errors, an LVS match and no capm.10 marker. A p+ junction of the extracted pump reaches 0.86 (ss_hot) to 1.07 V (ff_cold) forward during the start-up of the whole generator (CI run above) and 0.48 V (ff_cold) to 0.58 V (ss_hot) with the output held at 8.0 V (n5 over the well of XMO and XWO; pump_load from 30 to 40 us, `signoff sim` on commit 12864da), which is listed in `signoff/pending` after four recorded attempts (`doc/failures.rst`). The schematic pump moves 0.80 pC (ss_cold) to 25.1 pC (tt) into its wells in the first 30 us (pump_load with `--at well_probes=1` on commit 12864da, outside CI); the extracted pump's junction currents cannot be read. The re-reset bench (`doc/crossings.rst`) empties every stage node to under 0.3 mV before the next release. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ![Layout of the pump](doc/lakhv_pump_layout.png)
 
@@ -49,7 +50,7 @@ What is not met or not built yet stands in `signoff/pending`.
 |---|---|---|
 | lakhv | circuits/lakhv.spice | top level, wires the blocks |
 | lakhv_clkdrv | circuits/lakhv_clkdrv.spice | VCLK from VREF, level shifters, cycle gating, non-overlapping phases |
-| lakhv_pump | circuits/lakhv_pump.spice | five CTS stages, native switches, PMOS output transfer, header |
+| lakhv_pump | circuits/lakhv_pump.spice | five CTS stages (native switches on stages 2 to 4, a normal-threshold switch on stage 1, a PMOS on stage 5), PMOS output transfer, header, stage nodes emptied in reset |
 | lakhv_divider | circuits/lakhv_divider.spice | stacked-MIM divider, 4-bit ratio trim, reset and discharge switches |
 | lakhv_comp | circuits/lakhv_comp.spice | bias, preamplifier, gain stage, 5-bit offset trim, latch |
 | lakhv_ctrl | rtl/lakhv_ctrl.sv | reset, settle, search, connect and run |
@@ -75,7 +76,8 @@ The project needs ngspice (with the d_cosim code model and its Icarus bridge), Y
 |---|---|---|
 | hvgen | the whole generator: reset, calibration, rise and the 20 us hold under 40 pF and 10 uA. At tt the controller is the kit's transistors; at the other corners its synthesised gate netlist is co-simulated in Icarus through d_cosim (`benches/hvgen_post.py` writes the deck for the corner) | works, vout_mean, vout_ripple, vout_peak, rise_us, idd_ua, iddl_ua, code, cpu_min, stress_* |
 | trim | the comparator from a supply ramp, the controller's search repeated in one ngspice process, then the residual trip point (30 mismatch samples a corner) | offset_before_mv, offset_after_mv, code, lsb_mv |
-| pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA at ss_hot only | iout_ua, vout, node peaks, stress_* |
+| pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA (the comparator stuck low) at ss_hot and ff_cold. `--at well_probes=1` on the schematic adds the charge into the pump's wells | iout_ua, vout, node peaks, well_charge_pc, stress_* |
+| rereset | clock driver, pump and divider pumped to 8.0 V, RSTN low for 2 us, and released again with the controller's timing | vout_held, stage nodes at the second release, steps between stages, stress_* |
 | clkdrv | clock driver on the pump's flying capacitors, with skipped cycles | vclk, non-overlap gaps, gating errors |
 | divider, divider_ratio, divider_skew | divider with the comparator on TAP through reset, a slow ramp and a 57 us hold; the same ramp only, for the 30 mismatch samples; the two MIM dielectrics skewed 10% in opposite directions | ratio, trip_vout, hold_error_mv, drift_mv_per_ms, skew_pct |
 | bias_start, comp_delay, comp_noise | comparator bias start-up for 1 us and 100 us ramps, decision delay, preamplifier noise from .noise (an estimate) | settle_us, delay_ns, vnoise_uv |
@@ -87,25 +89,29 @@ The stress figures are the largest |Vgs|, |Vgd| and |Vds| of every g5v0d10v5 dev
 
 `signoff/lakhv_pump.toml` (kind analog) signs off the drawn pump alone: zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, capacitance extraction and the open-loop row on the extracted netlist. `signoff/lakhv.toml` gives the pump its layout key, so every bench there simulates the extracted pump.
 
-Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`). That last fault moves the model's pump line at ss_hot from Voc 10.99 V and Rout 90.1 kOhm to 13.06 V and 177.5 kOhm (bench model_point on a patched copy, `model/README.md`).
+Four planted faults are run by `signoff run` on a copy of the project: a divider with one C_top stack missing (caught by the divider ratio), a search that keeps a bit on the wrong decision (caught by the logic bench), a drawn stage node without its capacitor's top-plate via (caught by LVS), and a stage switch drawn and netlisted as a normal-threshold device, which the open-loop row does not catch (a listed miss in `signoff/pending`). That last fault moves the model's pump line at ss_hot from Voc 10.87 V and Rout 90.0 kOhm to 12.62 V and 168.4 kOhm (bench model_point on a patched copy of commit 12864da, `model/README.md`).
 
 ## CPU time
 
-In the CI run above, `.ci/run` ran in a fresh clone held to two cores of an 8-core machine (`taskset -c 0,1`), as on a two-core CI machine. `make test` took 4312 s of wall time and 133.7 CPU minutes (printed by `.ci/run`), within the budget of 150.
+In the CI run above, `.ci/run` ran in a fresh clone held to two cores of an 8-core machine (`taskset -c 0,1`), as on a two-core CI machine. `make test` took 2895 s of wall time and 89.8 CPU minutes (printed by `.ci/run`), within the budget of 150. The CI run of 596f5d5 took 4312 s and 133.7 CPU minutes the same way. `.ci/run` now prints each bench's share (`benches/cpu_time.py`); the older figures were read from the run folders by hand.
 
-| Part of `make test` | CPU minutes |
-|---|---|
-| hvgen at tt, controller as transistors | 27.5 |
-| hvgen at ss_hot, ss_cold, ff_cold, controller co-simulated | 9.0, 10.7, 7.8 |
-| model, four corners | 22.2 (5.0 to 6.2 a corner) |
-| trim, 120 mismatch samples | 20.8 |
-| pump_load, four corners | 6.6 |
-| divider, divider_ratio, divider_skew | 4.3, 4.3, 1.6 |
-| clkdrv | 3.5 |
-| flow | 2.3 |
-| pump_open (ss_hot) | 2.0 |
-| comp_delay, bias_start, comp_noise | 0.7 |
-| lakhv_pump configuration: DRC, LVS, extraction, pump_open and its fault | about 5.2 |
-| faults of lakhv, unit tests and build | the rest, about 5 |
+| Part of `make test` | CPU minutes, CI run of 12864da | CI run of 596f5d5 |
+|---|---|---|
+| hvgen at tt, controller as transistors | 19.5 | 27.5 |
+| hvgen at ss_hot, ss_cold, ff_cold, controller co-simulated | 2.8, 3.3, 3.0 | 9.0, 10.7, 7.8 |
+| model, four corners | 16.3 (3.8 to 4.3 a corner) | 22.2 (5.0 to 6.2 a corner) |
+| trim, 120 mismatch samples | 13.7 | 20.8 |
+| pump_load, four corners | 5.4 | 6.6 |
+| rereset, four corners | 4.4 | not run |
+| divider, divider_ratio, divider_skew | 2.6, 2.7, 1.1 | 4.3, 4.3, 1.6 |
+| clkdrv | 2.3 | 3.5 |
+| flow | 2.1 | 2.3 |
+| pump_open | 3.6 (ss_hot and ff_cold) | 2.0 (ss_hot) |
+| comp_delay, bias_start, comp_noise | 0.4 | 0.7 |
+| lakhv_pump configuration: pump_open and its fault, DRC, LVS, extraction | 3.3 | about 5.2 |
+| divider fault of lakhv | 2.7 | in the rest |
+| the rest: other faults, unit tests, build | about 1 | about 5 |
+
+Two changes cut CPU where it was spent. With the controller co-simulated, hvgen keeps ngspice's `trtol` at 7 (`set xtrtol=7` in `benches/hvgen.sp`; ngspice cuts it to 1 once a deck holds XSPICE devices), which halves the time points that it took 1 to 3 ns after each CLK edge; the three co-simulated corners took 9.1 CPU minutes against 27.5. The trim search starts each trip bracket at the spread of its trip point, 33 decisions against 40 at the same resolution. The other benches did not change, and their figures moved by up to 40% with the load of the host, as did hvgen at tt, whose deck did not change either.
 
 hvgen and model print their own `cpu_min`. The other figures are the spans of each bench's run folders, with one simulation a core, so they are wall time and include a little waiting. The pump benches step at most 2 ns, which halved their CPU against 0.5 ns for 0.14% in the pump's current (`doc/crossings.rst`). CPU time on this machine varies with the load of its host: hvgen at tt took 18.7 to 29.0 CPU minutes in single runs and CI runs. Two recorded runs at tt with a 120 us hold give means 1.1 mV apart over the 20 us hold with the controller as transistors and co-simulated (`doc/design_review.rst`, F3).

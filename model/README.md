@@ -30,34 +30,34 @@ Bench `model` runs the block benches, the model, and a closed loop of the four a
 
 Device bypass (`.options bypass=1`) is left off in the divider and the loop. With it, the floating TAP node lost charge at every fast VOUT edge, which read the ratio 0.14% high at tt and let it rise by about 0.07% every 10 us in the loop, so the loop's mean came out 30 mV low.
 
-The figures below come from bench model in the CI run of commit 596f5d5 (`.ci/run` in a fresh clone, `build/signoff/lakhv/spec/model`), with the schematics of the comparator, divider and clock driver and the extracted pump (capacitance only). The model's figures are from the model, the others from the transistor loop.
+The figures below come from bench model in the CI run of commit 12864da (`.ci/run` in a fresh clone, `build/signoff/lakhv/spec/model`), with the schematics of the comparator, divider and clock driver and the extracted pump (capacitance only). The model's figures are from the model, the others from the transistor loop.
 
 | Corner | Voc | Rout | trip_vout | Model mean | Transistor mean | error_pct | Model ripple | Transistor ripple | Model rise | Transistor rise | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.51 V | 99.4 kOhm | 7.966 V | 8.0047 V | 8.0020 V | 0.034% | 0.227 V | 0.230 V | 14.0 us | 14.6 us | 5.0 min |
-| ss_hot | 10.99 V | 90.1 kOhm | 7.946 V | 7.9821 V | 7.9840 V | 0.024% | 0.218 V | 0.249 V | 11.2 us | 11.7 us | 5.0 min |
-| ss_cold | 9.46 V | 61.0 kOhm | 7.944 V | 7.9590 V | 7.9659 V | 0.088% | 0.174 V | 0.195 V | 24.4 us | 25.4 us | 6.0 min |
-| ff_cold | 11.28 V | 97.2 kOhm | 7.984 V | 8.0194 V | 8.0160 V | 0.042% | 0.218 V | 0.218 V | 18.6 us | 19.2 us | 6.2 min |
+| tt | 11.44 V | 98.2 kOhm | 7.966 V | 8.0036 V | 8.0023 V | 0.016% | 0.226 V | 0.232 V | 16.6 us | 17.4 us | 4.0 min |
+| ss_hot | 10.87 V | 90.0 kOhm | 7.946 V | 7.9762 V | 7.9783 V | 0.026% | 0.211 V | 0.224 V | 12.2 us | 12.8 us | 3.8 min |
+| ss_cold | 9.99 V | 73.2 kOhm | 7.944 V | 7.9623 V | 7.9693 V | 0.088% | 0.189 V | 0.216 V | 23.4 us | 27.0 us | 4.2 min |
+| ff_cold | 11.58 V | 105.7 kOhm | 7.984 V | 8.0205 V | 8.0094 V | 0.139% | 0.217 V | 0.203 V | 12.4 us | 13.0 us | 4.3 min |
 
-The closed loop is about 3.2 CPU minutes of each run and the held pump about 1.2, since the pump deck steps at most 2 ns (it took about 2 minutes at 0.5 ns). The model's ripple is one step and a droop, and it misses up to 31 mV (ss_hot) of the transistors' ripple, which also holds the part of each transfer that flows back at the falling edge. Only the mean is held to a limit.
+In the CI run of 596f5d5 the closed loop took about 3.2 CPU minutes of each run and the held pump about 1.2, since the pump deck steps at most 2 ns (it took about 2 minutes at 0.5 ns). The model's ripple is one step and a droop, and it misses up to 27 mV (ss_cold) of the transistors' ripple, which also holds the part of each transfer that flows back at the falling edge. Only the mean is held to a limit.
 
 ## One point, the parameter table, sweeps and yield
 
 `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER defaults to tt) runs the block benches at that point through bench model_point of `benches/model.toml` and prints the model's mean, ripple and rise. On commit 596f5d5 that example gave a mean of 7.9939 V, a ripple of 0.207 V and a rise of 11.0 us (model, 1.7 CPU minutes).
 
-`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 37.9 CPU minutes (`--jobs 6`, with the benches of commit 596f5d5). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD.
+`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 33.6 CPU minutes (`--jobs 5`, with the benches of commit 12864da). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD.
 
 `python3 model/sweeps.py` gives the supply sweep at 27 C and the temperature sweep at 3.3 V for each process, interpolating the table linearly, a 1000-sample yield at every row of the table and the longest hold at 125 C. It writes `build/model/sweeps.csv`, `yield.csv` and `hold.csv` for the datasheet's plots.
 
-From the table (model, block benches on the schematic and extracted pump), the mean stays between 7.975 V (ss, 2.8 V, 27 C) and 8.031 V (ff, 3.3 V, 70 C), the ripple between 0.15 and 0.25 V and the rise between 10.6 us (tt and ff, 125 C) and 24.6 us (ss, -40 C). The yield draws the residual offset uniformly from 0 to 0.95 mV (offset_after_mv of the trim bench over 30 samples a corner), the ratio with the sigma of divider_ratio over 30 samples at tt (2.29e-5 on 0.15062), and the comparator's noise from .noise (113 to 225 uV at TAP) once a decision. The noise is an estimate, since ngspice's devices are silent in transient. Every row keeps all 1000 samples within 8.0 V +-2%, with means from 7.954 to 8.044 V and a sigma of at most 3.9 mV. At 125 C TAP falls by 80 to 127 mV/ms referred to VOUT, so the output rises, and the mean leaves the 2% band after 1.0 ms at the worst (ff, 3.6 V). That figure extrapolates the divider bench's 57 us hold.
+From the table of commit 12864da (model, block benches on the schematic and extracted pump), the mean stays between 7.965 V (tt, 2.75 V, 27 C) and 8.026 V (ff, 3.0 V, 27 C), the ripple between 0.15 and 0.25 V and the rise between 11.4 us (tt and ff, 125 C) and 24.4 us (ss, -40 C). The yield draws the residual offset uniformly from 0 to 0.95 mV (offset_after_mv of the trim bench over 30 samples a corner), the ratio with the sigma of divider_ratio over 30 samples at tt (2.29e-5 on 0.15062), and the comparator's noise from .noise (113 to 225 uV at TAP) once a decision. The noise is an estimate, since ngspice's devices are silent in transient. Every row keeps all 1000 samples within 8.0 V +-2%, with means from 7.958 to 8.040 V and a sigma of at most 9.8 mV (tt, 3.6 V, 125 C; 3.4 mV at every other row). At 125 C TAP falls by 79 to 127 mV/ms referred to VOUT, so the output rises, and the mean leaves the 2% band after 1.0 ms at the worst (ff, 3.6 V). That figure extrapolates the divider bench's 57 us hold.
 
 ## Planted pump fault
 
 The stage 3 switch drawn as a normal-threshold device (`tests/faults/pump_normal_vt_switch.patch`) moves the model's pump parameters clearly, though the open-loop row cannot catch it.
 
-Bench model_point at ss_hot, once in the project and once in a copy with the patch applied (`git apply`) and the layout rebuilt by `python3 layout/lakhv_pump.py`, both on commit 596f5d5 (`signoff sim benches/model.toml model_point --corner ss_hot`):
+Bench model_point at ss_hot, once in the project and once in a copy with the patch applied (`git apply`) and the layout rebuilt by `python3 layout/lakhv_pump.py`, both on commit 12864da (`signoff sim benches/model.toml model_point --corner ss_hot`):
 
 | Pump | Voc | Rout | Current at 7.6 V | Current at 8.4 V | Model mean | Model rise |
 |---|---|---|---|---|---|---|
-| natives | 10.99 V | 90.1 kOhm | 37.5 uA | 28.8 uA | 7.9821 V | 11.2 us |
-| stage 3 normal threshold | 13.06 V | 177.5 kOhm | 30.7 uA | 26.3 uA | 7.9671 V | 12.4 us |
+| natives | 10.87 V | 90.0 kOhm | 36.2 uA | 27.5 uA | 7.9762 V | 12.2 us |
+| stage 3 normal threshold | 12.62 V | 168.4 kOhm | 29.8 uA | 25.2 uA | 7.9632 V | 13.0 us |
