@@ -205,7 +205,8 @@ A fourth review reran CI on a clean clone of the landing that completed the
 specification, ran seven held-out whole-generator cases and block studies on
 the extracted pump, each with ``signoff sim``, and found six faults that sat
 under met rows or in cases that no bench ran. G3 (the hold at 125 C) belongs
-to the long hold and is left to that work. The rest were repaired as below.
+to the long hold and is left to that work. The rest were repaired as below,
+each with the test or run that covers it.
 Figures are from ``signoff sim`` runs of the bench named on this landing's
 pump, extracted unless they say schematic, or from the CI run named.
 
@@ -255,6 +256,16 @@ pump, extracted unless they say schematic, or from the CI run named.
        figures.
      - pump_open at ff_cold, rows ``pump_open_top_node`` and
        ``pump_open_mim`` in CI
+   * - G3
+     - TAP drifts -126 mV/ms at VOUT at ff, 2.7 V, 125 C and -79 mV/ms at
+       ss_hot, so the output leaves 8.0 V +2% after 1.28 and 2.03 ms,
+       against EEPROM writes of up to 5 ms.
+     - an EEPROM write at 125 C leaves the band
+     - Not repaired here: it belongs to the long hold at 125 C, which the
+       plan's section "Long hold at 125 C" describes. The figures stand as
+       they were: -79.5 mV/ms at ss_hot in the CI run of 12864da.
+     - divider bench ``drift_mv_per_ms`` at every corner, printed without a
+       limit; the fast hot crossing in ``doc/crossings.rst``
    * - G4
      - RSTN low for 2 us during the hold left n4 and n5 at 3.3 and 1.7 V,
        and the first cycles after the next release put 5.466 V across XS4 and
