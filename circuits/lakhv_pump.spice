@@ -6,12 +6,12 @@
 * 30/0.5 is a few hundred ohms, small against a stage switch.
 XMH n0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=18 as=18 pd=61.2 ps=61.2
 
-* Switches are 2/0.9 natives. The forward transfer has a whole half period, but at every
+* The inner switches (stages 2 to 4) are 2/0.9 natives. The forward transfer has a whole half period, but at every
 * edge a switch is briefly on backwards, and that lost charge scales with its width.
 * Inverters are 3/0.5 and 1.5/0.5, a few fF of gate to drive.
-* Each inverter's NMOS but XN4's reaches its source through a 4/0.9 native XA<k> gated by a node
-* at or above the inverter's PMOS well: n<k+1> on stages 1 to 3, and w5, the higher of n4
-* and n5, on stage 5 and the output. During the start-up the stage profile still falls along
+* Each inverter's NMOS but XN4's reaches its source through a 4/0.9 native XA<k>: gated by
+* n<k+1>, the inverter's PMOS well, on stages 1 to 3, and by w5, the higher of n4 and n5, on
+* stage 5 (XP5's well) and on the output. During the start-up the stage profile still falls along
 * the chain, so n<k-1> stands above n<k+1>, and the inverter alone drove g<k> up to n<k-1>,
 * forward over the PMOS well. The native stops g<k> near its gate, and in regulation it sees
 * about 2 VCLK of gate drive.
@@ -19,7 +19,8 @@ XMH n0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=18 as=18 pd=61.2 p
 * stands below n3, and an XA4 gated by n5 was cut off, left XS4 half on and let the pump
 * creep: VOUT 2.85 V 15.6 us after release at tt, where without it VOUT is within 2% 17.3 us
 * after release (rereset, schematic). Gated by w5 it started as fast as without it and moved
-* as much charge into the wells (pump_load, schematic), so it was left out.
+* as much charge into the wells (pump_load, schematic, both with XAO then gated by wo), so
+* it was left out.
 * Each switch gate g<k> is bootstrapped to n<k+1> by a 5 x 5 MIM (about 50 fF). Both rails of
 * its inverter move with that phase, and on a 0.5 ns falling edge the inverter alone left
 * g<k> up to 0.7 V above its PMOS well. The bootstrap keeps it under 0.25 V in regulation
@@ -122,7 +123,8 @@ XAO ao w5 n4 VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2.4 as=2.4 pd=9.2 ps=9
 * XPO sits in this well as well. With its well on VOUT, go was coupled up to 1.1 V above VOUT
 * during the start-up, while n5 still stood above VOUT and left XPO off.
 * 12/0.5 lets the well follow n5's rising edge during the start-up, when XWO also carries
-* it down with n5 (0.97 V of forward bias at 4/0.5, 0.77 V at 12/0.5, ff_cold, schematic).
+* it down with n5 (0.97 V of forward bias at 4/0.5, 0.77 V at 12/0.5, ff_cold, schematic,
+* with XAO then gated by VOUT).
 XWO wo VOUT n5 wo sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2
 XCH wo VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -114,7 +114,10 @@ whole generator with the controller as the kit's transistors and the pump
 extracted, to 0.9 us past release. It measures the latch's input against the
 closing before it (hold) and the closing after it (setup), all at half swing,
 and the rows in ``benches/crossings.toml`` ask for a quarter period (50 ns) each
-way.
+way. The figures below are from ``signoff sim benches/crossings.toml release``
+at the three points on commit 12864da (extracted pump, controller as the kit's
+transistors); the margins are the same to 10 ps as with the pump before its
+fourth junction attempt.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +143,13 @@ way.
      - 99.66 ns
      - 98.73 ns
    * - first PHI1 pulse, and the second
-     - 99.39, 99.38 ns
-     - 99.21, 99.19 ns
-     - 99.59, 99.54 ns
+     - 99.40, 99.38 ns
+     - 99.20, 99.19 ns
+     - 99.55, 99.52 ns
    * - release edge (RST falling) to the first PHI1 rise
      - 202.37 ns
-     - 203.04 ns
-     - 202.90 ns
+     - 203.05 ns
+     - 202.92 ns
 
 With PEN on the rising edge the bench gave 0.29 and 0.21 ns of hold margin and
 202.4 and 203.0 ns to the first PHI1 rise at the two fast points. The hold

@@ -7,7 +7,7 @@ switches on its inner stages charges the output, a capacitive divider scales it 
 reference, and a clocked comparator decides on every cycle of the 5 MHz clock
 whether the next pump cycle runs. At every power-up a start-up controller in
 sky130_fd_sc_hd trims the comparator's offset by a binary search, and only then
-releases the pump. From release it reaches 8.0 V within about 15 us into 40 pF
+releases the pump. From release it reaches 8.0 V within 12.5 to 25.9 us into 40 pF
 and 10 uA.
 
 .. code-block:: text
@@ -325,9 +325,9 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - within 10 mV
      - divider, schematic
    * - Model against the transistors' mean
-     - 0.02% (ss_hot)
-     - 0.03%
-     - 0.09% (ss_cold)
+     - 0.02% (tt)
+     - 0.02%
+     - 0.14% (ff_cold)
      - at most 1%
      - model bench, model and schematic
 

@@ -288,7 +288,8 @@ pump, extracted unless they say schematic, or from the CI run named.
      - PEN comes from a falling-edge flop that follows RST, half a period
        from the latch's closing edges. The bench gives 100.35 to 101.28 ns of
        hold and 98.73 to 99.66 ns of setup margin at the fast points and the
-       slow crossing, against a quarter period (50 ns).
+       slow crossing, against a quarter period (50 ns) (``signoff sim`` on
+       commit 12864da, ``doc/crossings.rst``).
      - bench ``release`` in ``make crossings`` with its rows; the flow's
        slack rows and the Icarus bench in CI
    * - G6

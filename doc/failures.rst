@@ -119,7 +119,8 @@ Stage-5 PMOS conducting through its well (pump_load, ss_hot)
    attempt), so the rows stay unmet and are listed in ``signoff/pending``. XMO's and XWO's p+ on n5 is the largest:
    during the start-up XWO, gated by VOUT, carries wo down with n5 on every
    cycle, and on each 0.3 ns rising edge of PHI1 the 200 fF that holds wo
-   lags n5 by up to 0.77 V (schematic) for under a nanosecond. A well held
+   lags n5 by up to 0.77 V (schematic, ff_cold, with XAO then gated by
+   VOUT) for under a nanosecond. A well held
    through a switch gated by go, with XPO pulling go up to that well,
    stopped the output transfer altogether (-0.1 uA into 8.0 V, n5 at
    12.3 V, ff_cold, schematic) and was dropped. The extracted junction
@@ -142,11 +143,13 @@ Pump locked at a cold start after a reset (rereset, -40 C, extracted)
    at tt. pump_load had not shown it: there the output is held from a ramp.
    From a reset with every node at 0 V, XAO, gated by VOUT, was cut off while
    VOUT stood below n4, so go was not pulled down, XMO passed little, n5 stayed
-   low, and stages 3 to 5 settled with 1 V or less of gate drive each. XA4,
+   low, and stages 3 to 5 settled with 0.6 to 1.1 V of gate drive each
+   (schematic, ff_cold). XA4,
    gated by n5, which the output transfer holds near VOUT, was cut off the
    same way and left XS4 half on (VOUT 2.85 V 15.6 us after release at tt).
    XAO now takes its gate from w5, the higher of n4 and n5, and XA4 is left
-   out (XA4 gated by w5 started as fast and moved as much well charge). XAO
+   out (XA4 gated by w5 started as fast and moved as much well charge, both
+   with XAO gated by wo, schematic). XAO
    gated by wo started as well but loaded XPO's well: with the output held
    at 8.0 V, n5 rose 0.54 V over wo at ff_cold against 0.48 V gated by w5
    (pump_load, extracted). In the rereset bench VOUT is within 2% of 8.0 V
