@@ -5,6 +5,7 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -15,6 +16,8 @@ import cpu_time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hvgen.sp"
 COSIM_CONTROLLER = ROOT / "build" / "ctrl" / "lakhv_ctrl_cosim.spice"
+# the gates compiled for Icarus, which the co-simulated netlist names without a folder
+COSIM_GATES = ROOT / "build" / "ctrl" / "lakhv_ctrl_cosim.vvp"
 
 # The typical run keeps the controller's kit transistors. Elsewhere its gates run in Icarus,
 # which halves the run; --at ctrl_cosim=1 or 0 forces either at any corner.
@@ -209,6 +212,8 @@ def check_log(text, cosim):
     for line in text.splitlines():
         if FAILURES.search(line):
             raise RunError(f"ngspice: {line.strip()}")
+    if "mismatched xspice/co-simulator" in text.lower():
+        raise RunError("Icarus loaded a controller whose ports do not match the netlist's")
     redefined = "redefinition of .subckt lakhv_ctrl" in text.lower()
     if cosim and not redefined:
         raise RunError("the co-simulated controller did not replace the transistor one")
@@ -239,8 +244,12 @@ def run_bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     cosim = use_cosim(environment("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_CTRL_COSIM"))
-    if cosim and not COSIM_CONTROLLER.is_file():
-        raise RunError(f"{COSIM_CONTROLLER} is missing; run make build")
+    if cosim:
+        for path in (COSIM_CONTROLLER, COSIM_GATES):
+            if not path.is_file():
+                raise RunError(f"{path} is missing; run make build")
+        # ngspice lowercases d_cosim's file name, so it is read from the run folder by name
+        shutil.copyfile(COSIM_GATES, folder / COSIM_GATES.name)
 
     deck = folder / "run.sp"
     deck.write_text(compose_deck(DECK.read_text(), ROOT, header, netlist,

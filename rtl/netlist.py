@@ -270,6 +270,10 @@ def write_cosim_netlist(design, cell_pins, include, vvp, pin_caps, top=TOP, port
 
 def cosim_lines(gates, cell_pins, vvp, pin_caps):
     """Body of the co-simulated subcircuit: bridges, d_cosim, output stages and pin loads."""
+    # ngspice lowercases the strings of a .model line, so a path with a capital letter in it
+    # names a file that does not exist, and Icarus then loads no ports
+    if str(vvp) != str(vvp).lower():
+        raise NetlistError(f"d_cosim's file {vvp} has capitals, which ngspice lowercases")
     inputs = [name for name, direction in gates["ports"] if direction == "input"]
     outputs = [name for name, direction in gates["ports"] if direction != "input"]
     for name in outputs:
@@ -456,7 +460,9 @@ def main(argv=None):
         vvp_path = out.with_name(f"{COSIM_MODULE}.vvp")
         verilog_path.write_text(write_verilog(design, cell_pins))
         compile_cosim(verilog_path, kit_verilog, vvp_path, out.with_name(f"{COSIM_MODULE}.log"))
-        cosim_text = write_cosim_netlist(design, cell_pins, cell_spice, vvp_path,
+        # d_cosim reads the compiled gates by name from the folder that ngspice runs in,
+        # where the bench copies them; a whole path would be lowercased with the rest
+        cosim_text = write_cosim_netlist(design, cell_pins, cell_spice, vvp_path.name,
                                          read_pin_caps(liberty.read_text()))
     except (OSError, NetlistError) as error:
         print(f"netlist: {error}", file=sys.stderr)

@@ -183,7 +183,9 @@ def test_log_checks():
     for text, flag in [(good, True), (cosim, False), ("No. of Data Rows : 10\n", False),
                        (good + "Error: no such vector\n", False),
                        (good + " meas tran x when v(a)=1 failed!\n", False),
-                       (good + "stress_lv = 1.8x\n", False)]:
+                       (good + "stress_lv = 1.8x\n", False),
+                       (cosim + "Instance: a.xdut.xctrl.agates   Message: Warning: mismatched "
+                                "XSPICE/co-simulator input counts: 3/0.\n", True)]:
         with pytest.raises(hvgen_post.RunError):
             hvgen_post.check_log(text, flag)
 

@@ -190,6 +190,13 @@ def test_cosim_netlist():
     assert not any(line.startswith("X1 ") for line in lines)
 
 
+def test_cosim_file_with_capitals_fails():
+    # ngspice lowercases the .model line, so Icarus would be handed a file that is not there
+    with pytest.raises(netlist.NetlistError):
+        netlist.write_cosim_netlist(flop_design(), KIT_PINS, "/kit/cells.spice",
+                                    "/tmp/Run/ctrl.vvp", PIN_CAPS)
+
+
 def test_cosim_needs_flop_outputs():
     with pytest.raises(netlist.NetlistError, match="not by a flop"):
         netlist.write_cosim_netlist(small_design(), KIT_PINS, "/kit/cells.spice", "/v", PIN_CAPS)
