@@ -359,6 +359,18 @@ Whole-generator run too slow for CI (hvgen, ff_cold)
    a time-out of 100 minutes the run completes, but it is still far over the
    plan's 8 CPU minutes, which stays listed in ``signoff/pending``.
 
+Co-simulated controller lost in a checkout path with capitals (hvgen, CI)
+   A clean-clone CI run in ``/tmp/lakhv-ci.J4NYN5`` gave ``mismatched
+   XSPICE/co-simulator input counts: 3/0`` at every co-simulated corner:
+   ngspice lowercases the strings of a ``.model`` line, so d_cosim handed
+   Icarus a path that did not exist and Icarus loaded no ports. At ss_hot PEN
+   never rose and the bench failed; at ss_cold ngspice waited on the
+   co-simulator with no CPU used, for over an hour. The netlist now names the
+   compiled gates without a folder, ``benches/hvgen_post.py`` copies them into
+   the run folder, where ngspice runs, and fails on the mismatch message;
+   ``rtl/netlist.py`` refuses a file name with capitals. hvgen at ss_hot in
+   ``/tmp/Lakhv-Check`` then gave the same figures as the CI run of 12864da.
+
 Controller chosen by corner (hvgen)
    A ``.if`` in a deck with the kit's header stops ngspice with undefined
    model parameters, and a deck bench cannot see its corner. hvgen is a
