@@ -43,3 +43,13 @@ set_output_delay -clock clk -min 0 [get_ports ready]
 # A 10 ns bound on the reset net stands in for its recovery check, and it has no removal check.
 set_max_delay 10 -ignore_clock_latency -from [get_ports rstn]
 set_false_path -hold -from [get_ports rstn]
+
+# The LEVEL pins are asynchronous as well and reach only the first flops of their synchroniser.
+# The bound keeps the skew that the block adds between them small against the 100 ns allowed at the pins.
+set_max_delay 10 -ignore_clock_latency -from [get_ports {level_pin[*]}]
+set_false_path -hold -from [get_ports {level_pin[*]}]
+
+# The level code and the discharge enable cross into the VDD domain, to switches that nothing
+# samples, so they get half the period as READY does
+set_output_delay -clock clk -max 100 [get_ports {level[*] dis}]
+set_output_delay -clock clk -min 0 [get_ports {level[*] dis}]

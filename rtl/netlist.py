@@ -15,9 +15,13 @@ TOP = "lakhv_ctrl"
 # SPICE port order of the subcircuit, each as (SPICE name, RTL port, bit)
 PORTS = [
     ("CLK", "clk", 0), ("RSTN", "rstn", 0), ("CMP", "cmp", 0),
+    ("LEVEL0", "level_pin", 0), ("LEVEL1", "level_pin", 1), ("LEVEL2", "level_pin", 2),
+    ("LEVEL3", "level_pin", 3),
     ("TRIM0", "trim", 0), ("TRIM1", "trim", 1), ("TRIM2", "trim", 2),
     ("TRIM3", "trim", 3), ("TRIM4", "trim", 4),
     ("CAL", "cal", 0), ("RST", "rst", 0), ("PEN", "pen", 0), ("READY", "ready", 0),
+    ("SEL0", "level", 0), ("SEL1", "level", 1), ("SEL2", "level", 2), ("SEL3", "level", 3),
+    ("DIS", "dis", 0),
 ]
 SUPPLIES = ["VPWR", "VGND"]
 SUPPLY_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}

@@ -39,7 +39,7 @@ def test_known_netlist():
     text = netlist.write_netlist(small_design(), KIT_PINS, "/kit/cells.spice")
     lines = text.splitlines()
     assert lines[1] == ".include /kit/cells.spice"
-    assert ".subckt lakhv_ctrl CLK RSTN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY VPWR VGND" in lines
+    assert ".subckt lakhv_ctrl CLK RSTN CMP LEVEL0 LEVEL1 LEVEL2 LEVEL3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY SEL0 SEL1 SEL2 SEL3 DIS VPWR VGND" in lines
     assert lines[-1] == ".ends lakhv_ctrl"
     cells = instances(text)
     assert cells["sky130_fd_sc_hd__dfrtp_1"] == [["CLK", "n14", "RSTN", "VGND", "VGND", "VPWR", "VPWR", "READY"]]
@@ -148,7 +148,7 @@ def flop_design():
     design = small_design()
     module = design["modules"]["lakhv_ctrl"]
     cells = {"invert": module["cells"]["invert"]}
-    outputs = [5, 6, 7, 8, 9, 10, 11, 12, 13]
+    outputs = [5, 6, 7, 8, 9, 10, 11, 12, 13, 24, 25, 26, 27, 28]
     for bit in outputs:
         clock = "CLK_N" if bit == 12 else "CLK"
         cells[f"flop{bit:02d}"] = {
@@ -169,20 +169,25 @@ def test_cosim_netlist():
     text = netlist.write_cosim_netlist(flop_design(), KIT_PINS, "/kit/cells.spice",
                                        "/build/ctrl.vvp", PIN_CAPS)
     lines = text.splitlines()
-    assert ".subckt lakhv_ctrl CLK RSTN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY VPWR VGND" in lines
-    assert "Ain [CLK RSTN CMP] [CLK_d RSTN_d CMP_d] lakhv_ctrl_cosim_in" in lines
-    outputs = "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY".split()
+    assert ".subckt lakhv_ctrl CLK RSTN CMP LEVEL0 LEVEL1 LEVEL2 LEVEL3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY SEL0 SEL1 SEL2 SEL3 DIS VPWR VGND" in lines
+    inputs = "CLK RSTN CMP LEVEL0 LEVEL1 LEVEL2 LEVEL3".split()
+    digital_in = " ".join(f"{name}_d" for name in inputs)
+    assert f"Ain [{' '.join(inputs)}] [{digital_in}] lakhv_ctrl_cosim_in" in lines
+    outputs = "TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL RST PEN READY SEL0 SEL1 SEL2 SEL3 DIS".split()
     digital = " ".join(f"{name}_d" for name in outputs)
-    assert f"Agates [CLK_d RSTN_d CMP_d] [{digital}] lakhv_ctrl_cosim" in lines
+    assert f"Agates [{digital_in}] [{digital}] lakhv_ctrl_cosim" in lines
     # every output through the flops' own output stage, in the kit's pin order
     stages = instances(text)["sky130_fd_sc_hd__inv_1"]
     assert ["TRIM0_b", "VGND", "VGND", "VPWR", "VPWR", "TRIM0"] in stages
     assert ["PEN_b", "VGND", "VGND", "VPWR", "VPWR", "PEN"] in stages
-    assert len(stages) == 9
-    # CLK loads eight rising-edge clocks and one falling, CMP one inverter, RSTN nine resets
-    assert "Cpin_CLK CLK VGND 17.1f" in lines
+    assert ["DIS_b", "VGND", "VGND", "VPWR", "VPWR", "DIS"] in stages
+    assert len(stages) == 14
+    # CLK loads thirteen rising-edge clocks and one falling, CMP one inverter, RSTN fourteen
+    # resets, and the unused LEVEL pins nothing
+    assert "Cpin_CLK CLK VGND 26.1f" in lines
     assert "Cpin_CMP CMP VGND 2.3f" in lines
-    assert "Cpin_RSTN RSTN VGND 31.5f" in lines
+    assert "Cpin_RSTN RSTN VGND 49f" in lines
+    assert not any(line.startswith("Cpin_LEVEL") for line in lines)
     assert any('sim_args=["/build/ctrl.vvp"]' in line for line in lines)
     # the bridge inverts, since the output stage inverts again
     assert any(line.startswith(".model lakhv_ctrl_cosim_out dac_bridge out_low={vddl} out_high=0")
@@ -212,12 +217,13 @@ def test_verilog_vectors_and_cells():
     text = netlist.write_verilog(flop_design(), KIT_PINS)
     lines = [line.strip() for line in text.splitlines()]
     assert lines[0] == "`timescale 1ns / 1ps"
-    assert "input  wire [2:0] inputs," in lines
-    assert "output wire [8:0] outputs" in lines
+    assert "input  wire [6:0] inputs," in lines
+    assert "output wire [13:0] outputs" in lines
     # d_cosim's first node is the top bit, as in the bridges' lists
-    assert "assign {CLK, RSTN, CMP} = inputs;" in lines
-    assert "assign outputs = {TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, CAL, RST, PEN, READY};" in lines
-    assert "sky130_fd_sc_hd__inv_1 g10 (.A(CMP), .Y(n14));" in lines
+    assert "assign {CLK, RSTN, CMP, LEVEL0, LEVEL1, LEVEL2, LEVEL3} = inputs;" in lines
+    assert ("assign outputs = {TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, CAL, RST, PEN, READY, "
+            "SEL0, SEL1, SEL2, SEL3, DIS};") in lines
+    assert "sky130_fd_sc_hd__inv_1 g15 (.A(CMP), .Y(n14));" in lines
     assert "sky130_fd_sc_hd__dfrtp_1 g1 (.CLK(CLK), .D(n14), .RESET_B(RSTN), .Q(TRIM0));" in lines
     assert "sky130_fd_sc_hd__dfrtn_1 g8 (.CLK_N(CLK), .D(n14), .RESET_B(RSTN), .Q(PEN));" in lines
     ties = netlist.write_verilog(small_design(), KIT_PINS)
