@@ -5,8 +5,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lakhv.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 BLOCKS := circuits/lakhv_clkdrv.spice circuits/lakhv_pump.spice circuits/lakhv_divider.spice \
-          circuits/lakhv_comp.spice circuits/lakhv.spice
-STRESS_BENCHES := hvgen pump_load pump_open rereset rstn_pulse
+          circuits/lakhv_comp.spice circuits/lakhv_level.spice circuits/lakhv.spice
+STRESS_BENCHES := hvgen levels pump_load pump_open rereset rstn_pulse
 
 export TMPDIR := /tmp
 

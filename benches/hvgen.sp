@@ -26,7 +26,19 @@ Vrt1 RTRIM1 0 {rtrim1*vdd}
 Vrt2 RTRIM2 0 {rtrim2*vdd}
 Vrt3 RTRIM3 0 {rtrim3*vdd}
 
-XDUT VDD VDDL VSS CLK RSTN VREF RTRIM0 RTRIM1 RTRIM2 RTRIM3 VOUT READY lakhv
+* LEVEL 10 (8.0 V), pins through a source resistance
+.param level0=0 level1=1 level2=0 level3=1
+Vlv0 LEVELS0 0 pwl(0 0 {tramp} {level0*vddl})
+Vlv1 LEVELS1 0 pwl(0 0 {tramp} {level1*vddl})
+Vlv2 LEVELS2 0 pwl(0 0 {tramp} {level2*vddl})
+Vlv3 LEVELS3 0 pwl(0 0 {tramp} {level3*vddl})
+Rlv0 LEVELS0 LEVEL0 1k
+Rlv1 LEVELS1 LEVEL1 1k
+Rlv2 LEVELS2 LEVEL2 1k
+Rlv3 LEVELS3 LEVEL3 1k
+
+XDUT VDD VDDL VSS CLK RSTN VREF RTRIM0 RTRIM1 RTRIM2 RTRIM3 LEVEL0 LEVEL1 LEVEL2 LEVEL3
++ VOUT READY lakhv
 
 * EEPROM load: 40 pF and a 10 uA sink that is constant above 1 V
 Cload VOUT 0 40p

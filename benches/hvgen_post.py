@@ -177,11 +177,12 @@ def use_cosim(corner, forced):
         raise RunError(f"ctrl_cosim = {forced!r} is not a number") from None
 
 
-def compose_deck(deck_text, root, header, netlist, controller=None):
-    """The run's deck: kit header, the co-simulated controller if any, the cells, then hvgen.sp."""
+def compose_deck(deck_text, root, header, netlist, controller=None, name=DECK.name):
+    """The run's deck: kit header, the co-simulated controller if any, the cells, then the
+    bench's own deck."""
     lines = deck_text.splitlines()
     if not lines or not any(line.strip().lower() == ".end" for line in lines):
-        raise RunError("hvgen.sp has no .end line")
+        raise RunError(f"{name} has no .end line")
     end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
 
     # included files are read now, as signoff copies a deck's files when the run starts
@@ -191,7 +192,7 @@ def compose_deck(deck_text, root, header, netlist, controller=None):
         if len(tokens) == 2 and tokens[0].lower() == ".include" and tokens[1].startswith("$ROOT/"):
             path = pathlib.Path(root) / tokens[1][len("$ROOT/"):]
             if not path.is_file():
-                raise RunError(f"hvgen.sp includes {path}, which is missing")
+                raise RunError(f"{name} includes {path}, which is missing")
             body.extend(path.read_text().splitlines())
         else:
             body.append(line.replace("$ROOT", str(root)))
@@ -239,7 +240,10 @@ def environment(name):
     return value
 
 
-def run_bench():
+def simulate(source):
+    """Run a whole-generator deck in signoff's run folder with the controller for the corner.
+    Returns the folder, the stress figures from the log and whether the controller was
+    co-simulated."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -252,16 +256,19 @@ def run_bench():
         shutil.copyfile(COSIM_GATES, folder / COSIM_GATES.name)
 
     deck = folder / "run.sp"
-    deck.write_text(compose_deck(DECK.read_text(), ROOT, header, netlist,
-                                 COSIM_CONTROLLER if cosim else None))
+    deck.write_text(compose_deck(pathlib.Path(source).read_text(), ROOT, header, netlist,
+                                 COSIM_CONTROLLER if cosim else None, pathlib.Path(source).name))
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0:
         raise RunError(f"ngspice exited with {status}, see {folder / 'run.log'}")
+    return folder, check_log(text, cosim), cosim
 
-    result = check_log(text, cosim)
+
+def run_bench():
+    folder, result, cosim = simulate(DECK)
     result.update(folder_figures(folder))
     result["ctrl_cosim"] = int(cosim)
     result["cpu_min"] = cpu_time.own_minutes()

@@ -17,9 +17,13 @@ xpump phi1 phi2 enb vout vdd 0 lakhv_pump
 
 * load: 40 pF plain capacitor and the held output
 * The held voltage ramps up slowly so that VOUT never runs ahead of the pump's top node.
+* Hold elsewhere with --at vhold=9.0, and --at vstep=0 to stay there for the whole run, so
+* that the stress figures belong to that level alone (outside CI).
+.param vhold=8.0 vstep=0.4
 CLOAD vout 0 40p
 RHOLD vout vh 1k
-VHOLD vh 0 pwl(0 0 2u 0 22u 8.0 40u 8.0 41u 8.4 55u 8.4 56u 7.6 70.2u 7.6)
+VHOLD vh 0 pwl(0 0 2u 0 22u {vhold} 40u {vhold} 41u {vhold+vstep} 55u {vhold+vstep}
++ 56u {vhold-vstep} 70.2u {vhold-vstep})
 
 .save v(vout) v(vdd) v(phi1) v(phi2) v(enb) i(vdd) i(vhold)
 + v(xdrv.vclk) v(xdrv.hold) v(xdrv.top) v(xdrv.bot) v(xdrv.dr1) v(xdrv.dr2)
@@ -77,7 +81,7 @@ echo "iout76_ua = $&iout76_ua"
 echo "idd_ua = $&idd_ua"
 echo "vclk = $&vclk_avg"
 
-* node peaks with the output at 8.0 V
+* node peaks with the output held at vhold
 meas tran vn1_max max v(xpump.n1) from=30u to=40u
 meas tran vn2_max max v(xpump.n2) from=30u to=40u
 meas tran vn3_max max v(xpump.n3) from=30u to=40u
@@ -88,6 +92,14 @@ echo "vn2_max = $&vn2_max"
 echo "vn3_max = $&vn3_max"
 echo "vn4_max = $&vn4_max"
 echo "vn5_max = $&vn5_max"
+
+* stage 5 flying capacitor, both MIMs, on the same plateau
+let vc5a = abs(v(xpump.m5)-v(phi1))
+let vc5b = abs(v(xpump.n5)-v(xpump.m5))
+meas tran vc5a_max max vc5a from=30u to=40u
+meas tran vc5b_max max vc5b from=30u to=40u
+echo "vc5a_max = $&vc5a_max"
+echo "vc5b_max = $&vc5b_max"
 
 * charge through the wells, positive into a well
 if well_probes > 0.5
