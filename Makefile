@@ -80,15 +80,16 @@ flow:
 	$(PYTHON) flow/run.py
 
 # The model at one point from its own block benches. CORNER names the corner whose process
-# and logic supply are taken, and VDD, TEMP and LOAD (in A) are set over it.
+# and logic supply are taken, and VDD, TEMP, LOAD (in A) and LEVEL (0 to 15) are set over it.
 VDD ?= 3.3
 TEMP ?= 27
 LOAD ?= 10e-6
+LEVEL ?= 10
 CORNER ?= tt
 model: python build/layout/lakhv_pump.gds
 	rm -rf build/model/point
 	$(SIGNOFF) sim benches/model.toml model_point --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
-	    --at load=$(LOAD) --out build/model/point
+	    --at load=$(LOAD) --at level=$(LEVEL) --out build/model/point
 	@cat build/model/point/spec/model_point/*/summary.txt
 
 clean:

@@ -27,12 +27,18 @@ NOISE_DECK = BENCHES / "comp_noise.sp"
 
 LOOP_COLUMNS = ("time", "v(vout)", "v(vddl)", "v(pen)")
 
-# the pump bench's load, and the levels that it holds the output at
+# the pump bench's load, and the levels that it holds the output at either side of the level
 PUMP_CAPACITANCE = 40e-12
 PUMP_SINK = 10e-6
-HELD_LEVELS = (7.6, 8.4)
+HELD_SPAN = 0.4
 HELD_TOLERANCE = 0.1
 SETTLED = 2e-3
+# Above 8.0 V the pump climbs slowly near its open-loop voltage, so it gets longer to rise.
+CLIMB = 34e-6
+CLIMB_HIGH = 54e-6
+
+# the divider's slow ramp around the trip at LEVEL 10, scaled with the tap
+RAMP_LOW, RAMP_HIGH = 7.88, 8.12
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER + r")(?:\s|$)")
@@ -105,10 +111,12 @@ class Runner:
         self.header = header
         self.netlist = netlist
 
-    def deck(self, name, deck, names, parameters=None):
+    def deck(self, name, deck, names, parameters=None, edit=None):
+        text = pathlib.Path(deck).read_text()
+        if edit is not None:
+            text = edit(text)
         path = self.folder / f"{name}.sp"
-        path.write_text(compose_deck(pathlib.Path(deck).read_text(), self.header,
-                                     self.netlist, parameters))
+        path.write_text(compose_deck(text, self.header, self.netlist, parameters))
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
@@ -133,11 +141,29 @@ class Runner:
 
 # Block benches and the model's parameters
 
-def start_up(pump):
-    """Pump current at START_VOLTS from the times at which its output first crossed
-    0.5, 1.5 ... 7.5 V: the charge of the load capacitor plus the sink."""
-    times = [pump["t_release"]] + [pump[f"t{volts}v5"] for volts in range(len(regulation.START_VOLTS))]
-    levels = [0.0] + [volts + 0.5 for volts in range(len(regulation.START_VOLTS))]
+def crossings_below(volts):
+    """Start-up crossings 0.5, 1.5 ... 7.5 V that the pump passes before it is first held at volts."""
+    return [count for count in range(len(regulation.START_VOLTS)) if count + 0.5 < volts - HELD_TOLERANCE]
+
+
+def pump_deck(text, crossings):
+    """The pump deck without the crossings that a low level never reaches, since a failed
+    .meas would void the run."""
+    kept = {f"t{count}v5" for count in crossings}
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.meas\s+tran\s+(t\d+v5)\b", line, re.IGNORECASE)
+        if match and match.group(1).lower() not in kept:
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def start_up(pump, count=len(regulation.START_VOLTS)):
+    """Pump current at the first count START_VOLTS from the times at which its output first
+    crossed 0.5, 1.5 ... V: the charge of the load capacitor plus the sink."""
+    times = [pump["t_release"]] + [pump[f"t{volts}v5"] for volts in range(count)]
+    levels = [0.0] + [volts + 0.5 for volts in range(count)]
     points = []
     for volts, (t0, t1), (v0, v1) in zip(regulation.START_VOLTS, zip(times, times[1:]),
                                            zip(levels, levels[1:])):
@@ -148,8 +174,9 @@ def start_up(pump):
     return points
 
 
-def block_parameters(runner, corner, vdd, vddl, load, trim_pins):
-    figures = {}
+def block_parameters(runner, corner, vdd, vddl, load, trim_pins, level=regulation.DEFAULT_LEVEL):
+    figures = {"level": level, "level_v": regulation.level_volts(level)}
+    scale = regulation.tap_scale(level)
 
     figures["ratio_code"] = sum(value << int(name[-1]) for name, value in trim_pins.items())
     search = runner.trim(corner, vdd, vddl)
@@ -162,21 +189,27 @@ def block_parameters(runner, corner, vdd, vddl, load, trim_pins):
     figures["delay_ns"] = delay["delay_ns"]
 
     divider = runner.deck("model_divider", DIVIDER_DECK, ["trip_vout", "tap_top", "vout_top"],
-                          {"code": code, **trim_pins})
+                          {"code": code, "level": level, "vout_low": f"{RAMP_LOW * scale:.4f}",
+                           "vout_high": f"{RAMP_HIGH * scale:.4f}", **trim_pins})
     figures["trip_vout"] = divider["trip_vout"]
     figures["ratio"] = divider["tap_top"] / divider["vout_top"]
 
-    crossings = [f"t{volts}v5" for volts in range(len(regulation.START_VOLTS))]
+    held = (figures["level_v"] - HELD_SPAN, figures["level_v"] + HELD_SPAN)
+    counts = crossings_below(held[1])
+    crossings = [f"t{count}v5" for count in counts]
     halves = [f"{name}_{half}" for name in ("vlow", "vhigh") for half in ("first", "last")]
+    climb = CLIMB if figures["level_v"] <= regulation.TARGET else CLIMB_HIGH
     pump = runner.deck("model_pump", PUMP_DECK,
-                       ["ilow", "vlow", "ihigh", "vhigh", "t_release"] + crossings + halves)
-    for level, name in zip(HELD_LEVELS, ("vlow", "vhigh")):
-        if abs(pump[name] - level) > HELD_TOLERANCE:
-            raise BenchError(f"the pump's output is {pump[name]:.4f} V, not held at {level} V")
+                       ["ilow", "vlow", "ihigh", "vhigh", "t_release"] + crossings + halves,
+                       {"vheld": f"{figures['level_v']:g}", "tclimb": f"{climb:g}"},
+                       edit=lambda text: pump_deck(text, counts))
+    for volts, name in zip(held, ("vlow", "vhigh")):
+        if abs(pump[name] - volts) > HELD_TOLERANCE:
+            raise BenchError(f"the pump's output is {pump[name]:.4f} V, not held at {volts:g} V")
         if abs(pump[f"{name}_last"] - pump[f"{name}_first"]) > SETTLED:
-            raise BenchError(f"the pump's output was still moving when held at {level} V")
+            raise BenchError(f"the pump's output was still moving when held at {volts:g} V")
     voc, rout = regulation.pump_line((pump["vlow"], pump["ilow"]), (pump["vhigh"], pump["ihigh"]))
-    start = regulation.start_points(start_up(pump), voc, rout, pump["vlow"])
+    start = regulation.start_points(start_up(pump, len(counts)), voc, rout, pump["vlow"])
     figures.update({"pump_low_v": pump["vlow"], "pump_low_ua": pump["ilow"] * 1e6,
                     "pump_high_v": pump["vhigh"], "pump_high_ua": pump["ihigh"] * 1e6,
                     "voc": voc, "rout_kohm": rout * 1e-3})
@@ -213,8 +246,8 @@ def loop_figures(path):
     }
 
 
-def closed_loop(runner, code, load, trim_pins):
-    runner.deck("model_loop", LOOP_DECK, [], {"code": code, "load": load, **trim_pins})
+def closed_loop(runner, code, load, trim_pins, level=regulation.DEFAULT_LEVEL):
+    runner.deck("model_loop", LOOP_DECK, [], {"code": code, "load": load, "level": level, **trim_pins})
     return loop_figures(runner.folder / "model_loop.txt")
 
 
@@ -238,6 +271,12 @@ def number(name, default=None):
     return value
 
 
+def whole_level(value):
+    if value != int(value) or int(value) not in regulation.LEVELS:
+        raise BenchError(f"level {value:g} is not one of 0 to 15")
+    return int(value)
+
+
 def run_bench(point=False, noise=False):
     runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
                     environment("SIGNOFF_NETLIST"))
@@ -248,8 +287,10 @@ def run_bench(point=False, noise=False):
     if load < 0:
         raise BenchError(f"load {load} A is negative")
 
+    level = whole_level(number("SIGNOFF_LEVEL", str(regulation.DEFAULT_LEVEL)))
+
     trim_pins = ratio_trim(WHOLE_GENERATOR.read_text())
-    parameters, result = block_parameters(runner, corner, vdd, vddl, load, trim_pins)
+    parameters, result = block_parameters(runner, corner, vdd, vddl, load, trim_pins, level)
     if noise:
         result["vnoise_uv"] = runner.deck("model_noise", NOISE_DECK, ["vnoise_uv"])["vnoise_uv"]
 
@@ -262,7 +303,7 @@ def run_bench(point=False, noise=False):
     result["model_rise_us"] = model["rise_us"]
 
     if not point:
-        result.update(closed_loop(runner, result["code"], load, trim_pins))
+        result.update(closed_loop(runner, result["code"], load, trim_pins, level))
         result["error_pct"] = (100 * abs(result["model_mean"] - result["transistor_mean"])
                                / result["transistor_mean"])
 
@@ -274,7 +315,8 @@ def summary(result, corner, vdd, temp):
     rise = result["model_rise_us"]
     rise_text = "never within 2% of the mean" if rise is None else f"{rise:.2f} us"
     return (f"From the model, with its parameters from block simulations at {corner} process, "
-            f"{vdd:g} V, {temp:g} C and {result['load_ua']:g} uA: mean {result['model_mean']:.4f} V, "
+            f"{vdd:g} V, {temp:g} C, {result['load_ua']:g} uA and LEVEL {result['level']:g} "
+            f"({result['level_v']:.1f} V): mean {result['model_mean']:.4f} V, "
             f"ripple {result['model_ripple']:.4f} V peak to peak, rise {rise_text}.\n")
 
 

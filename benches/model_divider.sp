@@ -5,6 +5,7 @@ Lakhv divider with the comparator on TAP at the trim code found: trip on a slow 
 .param tedge={tramp+50n}
 .param settle_cycles=8
 .param code=16
+.param level=10
 .param vout_low=7.88 vout_high=8.12
 
 * controller outputs change 2 ns after a rising edge of CLK
@@ -54,11 +55,25 @@ Vout VOUTS 0 pwl(0 0 {trelease+1u} 0 {trelease+1u+vout_low*1u} {vout_low} {tslow
 Rout VOUTS VOUT 1k
 Cload VOUT 0 40p
 
-Xcomp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
-Xdivider VOUT TAP RST RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
+* level select as the controller drives it, held from the start, and the discharge off
+Vsel0 SELS0 0 pwl(0 0 {tramp} {vddl*(level-2*floor(level/2))})
+Vsel1 SELS1 0 pwl(0 0 {tramp} {vddl*(floor(level/2)-2*floor(level/4))})
+Vsel2 SELS2 0 pwl(0 0 {tramp} {vddl*(floor(level/4)-2*floor(level/8))})
+Vsel3 SELS3 0 pwl(0 0 {tramp} {vddl*floor(level/8)})
+Rsel0 SELS0 SEL0 1k
+Rsel1 SELS1 SEL1 1k
+Rsel2 SELS2 SEL2 1k
+Rsel3 SELS3 SEL3 1k
+Vdis DISS 0 0
+Rdis DISS DIS 1k
+
+Xlevel VREF SEL0 SEL1 SEL2 SEL3 REF VDD VDDL 0 lakhv_level
+Xcomp TAP VREF REF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
+Xdivider VOUT TAP REF RST DIS RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
 
 * wire loads of the top level, the clock driver on EN and the controller on CMP
 Cw_tap TAP 0 10f
+Cw_ref REF 0 30f
 Cw_en EN 0 20f
 Cw_cmp CMP 0 25f
 Cw_vout VOUT 0 50f

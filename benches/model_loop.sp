@@ -5,6 +5,7 @@ Lakhv closed loop of the four analog blocks, sequenced by the bench, under 40 pF
 .param tedge={tramp+50n}
 .param settle_cycles=16
 .param code=16
+.param level=10
 .param load=10u
 
 * controller outputs change 2 ns after a rising edge of CLK
@@ -47,13 +48,27 @@ Vrt1 RTRIM1 0 pwl(0 0 {tramp} {rtrim1*vdd})
 Vrt2 RTRIM2 0 pwl(0 0 {tramp} {rtrim2*vdd})
 Vrt3 RTRIM3 0 pwl(0 0 {tramp} {rtrim3*vdd})
 
-Xcomp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
+* level select as the controller drives it, held from the start, and the discharge off
+Vsel0 SELS0 0 pwl(0 0 {tramp} {vddl*(level-2*floor(level/2))})
+Vsel1 SELS1 0 pwl(0 0 {tramp} {vddl*(floor(level/2)-2*floor(level/4))})
+Vsel2 SELS2 0 pwl(0 0 {tramp} {vddl*(floor(level/4)-2*floor(level/8))})
+Vsel3 SELS3 0 pwl(0 0 {tramp} {vddl*floor(level/8)})
+Rsel0 SELS0 SEL0 1k
+Rsel1 SELS1 SEL1 1k
+Rsel2 SELS2 SEL2 1k
+Rsel3 SELS3 SEL3 1k
+Vdis DISS 0 0
+Rdis DISS DIS 1k
+
+Xlevel VREF SEL0 SEL1 SEL2 SEL3 REF VDD VDDL 0 lakhv_level
+Xcomp TAP VREF REF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
 Xclkdrv CLK EN PEN VREF PHI1 PHI2 ENB VDD VDDL 0 lakhv_clkdrv
 Xpump PHI1 PHI2 ENB VOUT VDD 0 lakhv_pump
-Xdivider VOUT TAP RST RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
+Xdivider VOUT TAP REF RST DIS RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
 
 * wire loads of the top level, and the controller's inputs on CMP
 Cw_tap TAP 0 10f
+Cw_ref REF 0 30f
 Cw_en EN 0 20f
 Cw_cmp CMP 0 20f
 Cw_phi1 PHI1 0 100f

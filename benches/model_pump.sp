@@ -1,4 +1,4 @@
-Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held at 8.4 V and 7.6 V through 1 kOhm
+Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held 0.4 V either side of vheld through 1 kOhm
 
 .param tramp=1u
 .param tperiod=200n
@@ -8,9 +8,12 @@ Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held at 8.4 V a
 .param settle_cycles=16
 .param trelease={tedge+(settle_cycles+2)*tperiod+2n}
 
-* Held at 8.4 V up to 34 us after release, by when even ss_cold has risen to it and
-* settled, then at 7.6 V from 34.5 us. Each window is the last ten cycles of its level.
-.param thold={trelease-2n+34u}
+* Held at vheld + 0.4 V up to tclimb after release, by when even ss_cold has risen to it and
+* settled, then at vheld - 0.4 V from tclimb + 0.5 us. Each window is the last ten cycles of
+* its level. The model bench sets vheld to the level it predicts, and a longer tclimb above 8.0 V.
+.param vheld=8.0
+.param tclimb=34u
+.param thold={trelease-2n+tclimb}
 .param thigh={thold-2u}
 .param tlow={thold+2.4u}
 .param tstop={tlow+2u}
@@ -38,8 +41,9 @@ CLOAD vout 0 40p
 BLOAD vout 0 I = 10u*min(max(v(vout), 0), 1)
 
 * Clamp of 1 kOhm that conducts only above the held level, so the pump rises freely and
-* is then held. The output stays under 8.5 V, as in a closed loop, so this is no open-loop run.
-VLEVEL level 0 pwl(0 8.4 {thold} 8.4 {thold+0.5u} 7.6)
+* is then held. The output stays under vheld + 0.5 V, as in a closed loop, so this is no
+* open-loop run.
+VLEVEL level 0 pwl(0 {vheld+0.4} {thold} {vheld+0.4} {thold+0.5u} {vheld-0.4})
 BCLAMP vout 0 I = max(v(vout) - v(level), 0) / 1k
 
 .save v(vout) v(pen) i(vsense)

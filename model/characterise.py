@@ -23,11 +23,17 @@ TEMPERATURES = (-40, 27, 125)
 # TAP leaks noticeably only when hot, so the drift is taken at 125 C alone
 DRIFT_TEMPERATURE = 125
 
+# The table above is at LEVEL 10. The pump line and the trip are measured again around 6.0 V
+# and 9.0 V (--levels), since the line is not straight over 3 V.
+LEVEL_POINTS = (0, 15)
+
 TABLE = ROOT / "model" / "parameters.csv"
 DRIFT_TABLE = ROOT / "model" / "drift.csv"
+LEVEL_TABLE = ROOT / "model" / "levels.csv"
 WORK = ROOT / "build" / "model" / "characterise"
 COMMAND = "python3 model/characterise.py"
 DRIFT_COLUMNS = ("process", "vdd", "temp", "drift_mv_per_ms")
+LEVEL_COLUMNS = ("process", "vdd", "temp", "level", "voc", "rout_kohm", "pump_low_v", "trip_vout")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(" + NUMBER + r")(?:\s|$)")
@@ -50,12 +56,15 @@ def values(path, names):
     return found
 
 
-def simulate(config, bench, process, vdd, temp, log_name, names):
+def simulate(config, bench, process, vdd, temp, log_name, names, level=None):
     """One bench at one point through signoff, and the figures from its own log."""
-    out = WORK / f"{bench}_{process}_{vdd:g}_{temp:g}"
+    out = WORK / f"{bench}_{process}_{vdd:g}_{temp:g}" if level is None else \
+        WORK / f"{bench}_{process}_{vdd:g}_{temp:g}_level{level}"
     command = ["signoff", "sim", config, bench, "--corner", PROCESS_CORNERS[process],
                "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--samples", "0",
                "--out", str(out)]
+    if level is not None:
+        command += ["--at", f"level={level}"]
     status = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
     if status.returncode != 0:
@@ -73,6 +82,13 @@ def table_point(process, vdd, temp):
     return {"process": process, "vdd": vdd, "temp": temp, **figures}
 
 
+def level_point(process, vdd, temp, level):
+    names = list(LEVEL_COLUMNS[4:])
+    figures = simulate("benches/model.toml", "model_point", process, vdd, temp, "command.log",
+                       names, level)
+    return {"process": process, "vdd": vdd, "temp": temp, "level": level, **figures}
+
+
 def drift_point(process, vdd):
     figures = simulate("signoff/lakhv.toml", "divider", process, vdd, DRIFT_TEMPERATURE,
                        "run.log", ["drift_mv_per_ms"])
@@ -87,11 +103,37 @@ def write_table(path, columns, rows, source):
     path.write_text("\n".join(lines) + "\n")
 
 
+def characterise_levels(jobs):
+    points = [(p, v, t, level) for p in PROCESS_CORNERS for v in SUPPLIES for t in TEMPERATURES
+              for level in LEVEL_POINTS]
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            rows = list(pool.map(lambda point: level_point(*point), points))
+    except (CharacteriseError, OSError) as error:
+        print(f"characterise.py: {error}", file=sys.stderr)
+        return 1
+    write_table(LEVEL_TABLE, LEVEL_COLUMNS, rows,
+                "bench model_point of benches/model.toml at each level")
+    try:
+        regulation.read_table(LEVEL_TABLE, LEVEL_COLUMNS)
+    except regulation.ModelError as error:
+        print(f"characterise.py: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{len(rows)} points in {LEVEL_TABLE.relative_to(ROOT)}, "
+          f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
+    parser.add_argument("--levels", action="store_true",
+                        help=f"only the pump line and trip at LEVEL {LEVEL_POINTS}, into {LEVEL_TABLE.name}")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     WORK.mkdir(parents=True, exist_ok=True)
+    if args.levels:
+        return characterise_levels(args.jobs)
 
     points = [(p, v, t) for p in PROCESS_CORNERS for v in SUPPLIES for t in TEMPERATURES]
     drifts = [(p, v) for p in PROCESS_CORNERS for v in SUPPLIES]

@@ -12,6 +12,14 @@ LOAD_CAPACITANCE = 40e-12
 LOAD_CURRENT = 10e-6
 TARGET = 8.0
 
+# VOUT = 6.0 V + 0.2 V x LEVEL. The tap is VREF (30 + LEVEL) / 45 against a fixed ratio, so
+# every level's trip is the LEVEL 10 trip times (30 + LEVEL) / 40.
+LEVELS = range(16)
+DEFAULT_LEVEL = 10
+LEVEL_BASE = 6.0
+LEVEL_STEP = 0.2
+TAP_OFFSET = 30
+
 # hold window and rise, as the whole-generator bench measures them
 HOLD_START = 40e-6
 HOLD_END = 60e-6
@@ -78,6 +86,27 @@ class Parameters:
         if self.voc <= self.trip:
             raise ModelError(f"the pump line ({self.voc:.3f} V open circuit) never reaches "
                              f"the trip point {self.trip:.3f} V")
+
+
+# Levels
+
+def check_level(level):
+    if level not in LEVELS:
+        raise ModelError(f"LEVEL {level!r} is not one of 0 to 15")
+    return int(level)
+
+
+def level_volts(level):
+    return LEVEL_BASE + LEVEL_STEP * check_level(level)
+
+
+def tap_scale(level, reference=DEFAULT_LEVEL):
+    """Trip at level over trip at reference, from the string's taps."""
+    return (TAP_OFFSET + check_level(level)) / (TAP_OFFSET + check_level(reference))
+
+
+def scaled_trip(trip, level, reference=DEFAULT_LEVEL):
+    return trip * tap_scale(level, reference)
 
 
 # Parameters from block benches
@@ -247,15 +276,25 @@ def start_points(measured, voc, rout, join):
     return tuple(points) + ((join, (voc - join) / rout),)
 
 
-def parameters_from_row(row, load=LOAD_CURRENT):
-    """Model parameters from one row of the table. trip_vout was read with the comparator at
-    its trim code, so it holds the residual offset, which is taken back out of trip."""
+def parameters_from_row(row, load=LOAD_CURRENT, level=DEFAULT_LEVEL, line=None, trip_vout=None):
+    """Model parameters from one row of the table, which holds LEVEL 10. trip_vout was read
+    with the comparator at its trim code, so it holds the residual offset, which is taken back
+    out of trip.
+
+    At another level, line = (voc, rout_kohm, pump_low_v) is the pump measured around that
+    level, and trip_vout the trip measured there; without it the LEVEL 10 trip is scaled by
+    the taps."""
     offset = row["offset_mv"] * 1e-3 / row["ratio"]
-    rout = row["rout_kohm"] * 1e3
+    voc, rout_kohm, join = line if line is not None else (row["voc"], row["rout_kohm"], row["pump_low_v"])
+    rout = rout_kohm * 1e3
+    if trip_vout is not None:
+        trip = trip_vout - offset
+    else:
+        trip = scaled_trip(row["trip_vout"] - offset, level)
     measured = [(v, row[start_column(v)] * 1e-6) for v in START_VOLTS]
-    return Parameters(voc=row["voc"], rout=rout, trip=row["trip_vout"] - offset, offset=offset,
+    return Parameters(voc=voc, rout=rout, trip=trip, offset=offset,
                       delay=row["delay_ns"] * 1e-9, load=load,
-                      start=start_points(measured, row["voc"], rout, row["pump_low_v"]))
+                      start=start_points(measured, voc, rout, join))
 
 
 def read_table(path, columns=TABLE_COLUMNS):

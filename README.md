@@ -75,8 +75,9 @@ The project needs ngspice (with the d_cosim code model and its Icarus bridge), Y
 | Bench | What it runs | Figures |
 |---|---|---|
 | hvgen | the whole generator: reset, calibration, rise and the 20 us hold under 40 pF and 10 uA. At tt the controller is the kit's transistors; at the other corners its synthesised gate netlist is co-simulated in Icarus through d_cosim (`benches/hvgen_post.py` writes the deck for the corner) | works, vout_mean, vout_ripple, vout_peak, rise_us, idd_ua, iddl_ua, code, cpu_min, stress_* |
+| levels | the whole generator at LEVEL 0 from power-up, released to 6.0 V, then LEVEL 15 at release + 40 us and LEVEL 10 60 us later, each with 40 us to settle and a 20 us hold, at ss_hot and ff_cold, controller co-simulated as in hvgen (`benches/levels_post.py`). `--at load=0` leaves out the 10 uA sink, for the fall on the discharge path alone | mean_6v0, ripple_6v0, peak_6v0 and the same for 9v0 and 8v0, rise_6to9_us, fall_9to8_us, ready_*, vn5_max, cpu_min, stress_* |
 | trim | the comparator from a supply ramp, the controller's search repeated in one ngspice process, then the residual trip point (30 mismatch samples a corner) | offset_before_mv, offset_after_mv, code, lsb_mv |
-| pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA (the comparator stuck low) at ss_hot and ff_cold. `--at well_probes=1` on the schematic adds the charge into the pump's wells | iout_ua, vout, node peaks, well_charge_pc, stress_* |
+| pump_load, pump_open | clock driver and pump, output held at 8.0 V (and 8.4, 7.6 V) through 1 kOhm, or open loop under 10 uA (the comparator stuck low) at ss_hot and ff_cold. `--at well_probes=1` on the schematic adds the charge into the pump's wells. `--at vhold=9.0 --at vstep=0` holds the output at 9.0 V for the whole run | iout_ua, vout, node peaks, vc5a_max, vc5b_max, well_charge_pc, stress_* |
 | rereset | clock driver, pump and divider pumped to 8.0 V, RSTN low for 2 us, and released again with the controller's timing | vout_held, stage nodes at the second release, steps between stages, stress_* |
 | clkdrv | clock driver on the pump's flying capacitors, with skipped cycles | vclk, non-overlap gaps, gating errors |
 | divider, divider_ratio, divider_skew | divider with the comparator on TAP through reset, a slow ramp and a 57 us hold; the same ramp only, for the 30 mismatch samples; the two MIM dielectrics skewed 10% in opposite directions | ratio, trip_vout, hold_error_mv, drift_mv_per_ms, skew_pct |

@@ -51,6 +51,16 @@ In the CI run of 596f5d5 the closed loop took about 3.2 CPU minutes of each run 
 
 From the table of commit 12864da (model, block benches on the schematic and extracted pump), the mean stays between 7.965 V (tt, 2.75 V, 27 C) and 8.026 V (ff, 3.0 V, 27 C), the ripple between 0.15 and 0.25 V and the rise between 11.4 us (tt and ff, 125 C) and 24.4 us (ss, -40 C). The yield draws the residual offset uniformly from 0 to 0.95 mV (offset_after_mv of the trim bench over 30 samples a corner), the ratio with the sigma of divider_ratio over 30 samples at tt (2.29e-5 on 0.15062), and the comparator's noise from .noise (113 to 225 uV at TAP) once a decision. The noise is an estimate, since ngspice's devices are silent in transient. Every row keeps all 1000 samples within 8.0 V +-2%, with means from 7.958 to 8.040 V and a sigma of at most 9.8 mV (tt, 3.6 V, 125 C; 3.4 mV at every other row). At 125 C TAP falls by 79 to 127 mV/ms referred to VOUT, so the output rises, and the mean leaves the 2% band after 1.0 ms at the worst (ff, 3.6 V). That figure extrapolates the divider bench's 57 us hold.
 
+## Levels
+
+The output is set to 6.0 V + 0.2 V x LEVEL. The tap is VREF (30 + LEVEL) / 45 against a fixed divider ratio, so the model takes the trip at a level as the LEVEL 10 trip times (30 + LEVEL) / 40, with the residual offset kept apart as before, since it is referred to VOUT through the same ratio at every level. The pump's line is not straight over 3 V, so it is measured around each level rather than extrapolated from 8.0 V.
+
+`make model LEVEL=0` (0 to 15, default 10) runs the block benches at that level: the pump is held 0.4 V either side of the level, the divider's slow ramp is scaled with the tap and the level block selects that tap, so the trip is measured there. Below 8.0 V the start-up crossings above the first held level are left out of the pump deck, since the pump never reaches them.
+
+`python3 model/characterise.py --levels` measures the pump line and the trip at LEVEL 0 and 15 over the same grid into `levels.csv` (outside CI). `model/sweeps.py` then gives the mean and ripple against level for each process at 3.3 V and 27 C, linear in level between the measured levels, the yield at 6.0, 8.0 and 9.0 V and the longest hold at each of them. Without `levels.csv` every level takes the LEVEL 10 line and the scaled trip, and the script says so. `--hold-drift 12` gives the longest hold from a drift of 12 mV/ms at VOUT instead of the divider bench's, since the drift is the TAP leak over C_top at every level and the band narrows to 120 mV at 6.0 V.
+
+The CI model bench and its model_agreement row stay at LEVEL 10.
+
 ## Planted pump fault
 
 The stage 3 switch drawn as a normal-threshold device (`tests/faults/pump_normal_vt_switch.patch`) moves the model's pump parameters clearly, though the open-loop row cannot catch it.
