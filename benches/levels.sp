@@ -11,7 +11,7 @@
 .param trelease=10.15u
 .param tlevel15={tedge+floor((trelease+40u-tedge)/tperiod)*tperiod+tperiod/4}
 .param tlevel10={tlevel15+60u}
-.param tstop={tlevel10+60u}
+.param tstop={tlevel10+60.2u}
 
 * --at load=0 runs with the capacitor alone, for the fall on the discharge path only
 .param load=10u
