@@ -1,10 +1,17 @@
 Lakhv comparator bias start-up from a supply ramp
 
 .param ramp=1u
+* input common mode, LEVEL 15 on the fast ramp and LEVEL 0 on the slow one
+.param ref=1.2
 vvdd vdd 0 pwl 0 0 {ramp} {vdd}
 vvddl vddl 0 pwl 0 0 {ramp} {vddl}
 vvref vref_source 0 pwl 0 0 {ramp} 1.2
 rvref vref_source vref 1k
+
+* REF as the level string gives it at its worst tap: 270 kOhm and the 2 pF MIM filter
+vlevel ref_source 0 pwl 0 0 {ramp} {ref}
+rlevel ref_source ref 270k
+xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * controller in reset, clock held low
 vclk clk_source 0 0
@@ -17,7 +24,7 @@ vtap tap_source 0 0
 rtap tap_source tap 2k
 ctap tap 0 4p
 
-xdut tap vref cal trim trim trim trim trim clk en cmp vdd vddl 0 lakhv_comp
+xdut tap vref ref cal trim trim trim trim trim clk en cmp vdd vddl 0 lakhv_comp
 
 .control
 set num_threads=1
@@ -40,8 +47,9 @@ let second_tail_headroom_mv = v(xdut.xpre.s2)[length(time)-1] * 1e3
 print tail_headroom_mv
 print second_tail_headroom_mv
 
-* slow ramp
+* slow ramp, at 0.8 V common mode for the tail's lowest point
 alterparam ramp=100u
+alterparam ref=0.8
 reset
 tran 100n 130u 0 100n uic
 let final = v(xdut.xbias.nbr)[length(time)-1]
@@ -53,6 +61,8 @@ end
 let bias_drop_slow_mv = final * 1e3
 print bias_drop_slow_mv
 print settle_slow_us
+let tail_headroom_low_cm_mv = v(xdut.xpre.s1)[length(time)-1] * 1e3
+print tail_headroom_low_cm_mv
 
 * the fast ramp's figures stay in the first plot
 let settle_us = tran1.settle_fast_us

@@ -5,6 +5,12 @@ vvddl vddl 0 pwl 0 0 1u {vddl}
 vvref vref_source 0 pwl 0 0 1u 1.2
 rvref vref_source vref 1k
 
+* REF at LEVEL 10, as the level string gives it at its worst tap: 270 kOhm and the 2 pF MIM filter
+.param ref=1.066667
+vlevel ref_source 0 pwl 0 0 1u {ref}
+rlevel ref_source ref 270k
+xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * clock from the end of the ramp, falling edges at 1.1 us + n 200 ns
 vclk clk_source 0 pulse 0 {vddl} 1u 1n 1n 99n 200n
 rclk clk_source clk 1k
@@ -19,12 +25,12 @@ rhigh high_source high 1k
 
 * Overdrive at each rising edge: -10, +2, -2, +10, -10 mV, so that every decision from
 * 7.7 us on flips the outputs, and the small ones follow a large one of the other sign.
-vtap tap_source 0 pwl 0 0 1u 1.2 7.402u 1.2 7.403u 1.19 7.602u 1.19 7.603u 1.202
-+ 7.802u 1.202 7.803u 1.198 8.002u 1.198 8.003u 1.21 8.202u 1.21 8.203u 1.19
+vtap tap_source 0 pwl 0 0 1u {ref} 7.402u {ref} 7.403u {ref-10m} 7.602u {ref-10m} 7.603u {ref+2m}
++ 7.802u {ref+2m} 7.803u {ref-2m} 8.002u {ref-2m} 8.003u {ref+10m} 8.202u {ref+10m} 8.203u {ref-10m}
 rtap tap_source tap 2k
 ctap tap 0 4p
 
-xdut tap vref cal low low low low high clk en cmp vdd vddl 0 lakhv_comp
+xdut tap vref ref cal low low low low high clk en cmp vdd vddl 0 lakhv_comp
 
 * next stages, the clock driver on EN and the controller on CMP
 cen en 0 20f

@@ -16,7 +16,7 @@ xbias vref nb nd vdd 0 lakhv_comp_bias
 xpre inp vref nb nd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 e1 e2 vdd 0 lakhv_comp_preamp
 
 * an unpowered whole comparator, only so that its cell and subcircuits are loaded
-xcell 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lakhv_comp
+xcell 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lakhv_comp
 
 * latch pair as the load
 xload1 0 e1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2

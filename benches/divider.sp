@@ -1,14 +1,19 @@
 Lakhv divider with the comparator on TAP: ratio, trip point and drift over the hold
 
 .param code=9
+* LEVEL 10 by default, 1.2 V (30+10)/45
+.param ref=1.066667
 .param t_release=4u
 .param vout_slow=7.8 vout_final=8.2
 
 .include $ROOT/benches/divider_fixture.inc
 
+* The default gmin would add about 1.2 pA across every junction to the drift
+.option gmin=1e-15
+
 .control
 set num_threads=1
-save v(tap) v(vout) v(rst) v(cmp) v(xdut.rsth) v(vdd) v(vddl)
+save v(tap) v(vout) v(rst) v(cmp) v(ref) v(xdut.rsth) v(xdut.tie) v(vdd) v(vddl)
 tran 5n 132u 0 20n uic
 
 * TAP averaged over one clock period, which takes out the comparator's kickback
@@ -17,7 +22,8 @@ meas tran tap_settled avg v(tap) from=74.8u to=75u
 meas tran vout_settled avg v(vout) from=74.8u to=75u
 meas tran tap_end avg v(tap) from=131.8u to=132u
 meas tran vout_end avg v(vout) from=131.8u to=132u
-meas tran t_trip when v(tap)=1.2 rise=1
+meas tran ref_level find v(ref) at=75u
+meas tran t_trip when v(tap)=$&ref_level rise=1
 meas tran trip_v find v(vout) at=t_trip
 meas tran vdd_level find v(vdd) at=3u
 meas tran vddl_level find v(vddl) at=3u
@@ -25,6 +31,7 @@ let vdd_half = 0.5*vdd_level
 let vddl_half = 0.5*vddl_level
 meas tran t_rst when v(rst)=$&vddl_half fall=1
 meas tran t_rsth when v(xdut.rsth)=$&vdd_half fall=1
+meas tran t_tie when v(xdut.tie)=$&vdd_half rise=1
 meas tran t_cmp when v(cmp)=$&vddl_half rise=1 td=5u
 meas tran trip_vout find v(vout) at=t_cmp
 
@@ -36,7 +43,9 @@ let drift_mv_per_ms = drift_mv/0.057
 let injection_mv = 1000*tap_released/ratio
 let hold_error_mv = injection_mv + drift_mv
 let release_ns = 1e9*(t_rsth-t_rst)
-print ratio ratio_end drift_mv drift_mv_per_ms injection_mv hold_error_mv release_ns
+* the middle-node tie against the T switch, break-before-make
+let tie_after_ns = 1e9*(t_tie-t_rsth)
+print ratio ratio_end drift_mv drift_mv_per_ms injection_mv hold_error_mv release_ns tie_after_ns
 .endc
 
 .end

@@ -24,9 +24,12 @@ Vout vout_drive 0 pwl(0 0 {t_release+1u} 0 {t_release+1u+vout_slow*1u} {vout_slo
 + {t_release+1u+vout_slow*1u+60u} {vout_final})
 Rout vout_drive vout 10k
 
-Xdut vout tap rst rtrim0 rtrim1 rtrim2 rtrim3 vdd vddl 0 lakhv_divider
+* discharge off
+Rdis dis 0 1k
 
-* comparator on TAP, comparing at mid trim code with INP on TAP
+Xdut vout tap ref rst dis rtrim0 rtrim1 rtrim2 rtrim3 vdd vddl 0 lakhv_divider
+
+* comparator on TAP, comparing with REF at mid trim code with INP on TAP
 Vref vref_drive 0 pwl(0 0 1u 1.2)
 Rref vref_drive vref 1k
 Vclk clk_drive 0 pulse(0 {vddl} 1u 1n 1n 99n 200n)
@@ -34,7 +37,12 @@ Rclk clk_drive clk 1k
 Vlow low 0 0
 Vhigh high_drive 0 pwl(0 0 1u {vddl})
 Rhigh high_drive high 1k
-Xcomp tap vref low low low low low high clk en cmp vdd vddl 0 lakhv_comp
+Xcomp tap vref ref low low low low low high clk en cmp vdd vddl 0 lakhv_comp
+
+* REF as the level string gives it at its worst tap: 270 kOhm and the 2 pF MIM filter
+Vlevel ref_drive 0 pwl(0 0 1u {ref})
+Rlevel ref_drive ref 270k
+Xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * top-level wire on TAP, the clock driver on EN and the controller on CMP
 Cw_tap tap 0 10f

@@ -1,6 +1,8 @@
 Lakhv divider ratio with the comparator on TAP, short enough for the mismatch run
 
 .param code=9
+* LEVEL 10, 1.2 V (30+10)/45
+.param ref=1.066667
 .param t_release=4u
 .param vout_slow=8.2 vout_final=8.2
 

@@ -23,6 +23,13 @@ Vvddl VDDL 0 pwl(0 0 {tramp} {vddl})
 
 Vref VREFS 0 pwl(0 0 {tramp} 1.2)
 Rref VREFS VREF 500
+
+* REF at LEVEL 10 as the level string gives it at its worst tap, discharge off
+.param ref=1.066667
+Vlevel REFS 0 pwl(0 0 {tramp} {ref})
+Rlevel REFS REF 270k
+Xcref REF 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Rdis DIS 0 1k
 Vclk CLKS 0 pulse(0 {vddl} {tedge} 1n 1n {tperiod/2-1n} {tperiod})
 Rclk CLKS CLK 100
 
@@ -54,8 +61,8 @@ Vout VOUTS 0 pwl(0 0 {trelease+1u} 0 {trelease+1u+vout_low*1u} {vout_low} {tslow
 Rout VOUTS VOUT 1k
 Cload VOUT 0 40p
 
-Xcomp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
-Xdivider VOUT TAP RST RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
+Xcomp TAP VREF REF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
+Xdivider VOUT TAP REF RST DIS RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
 
 * wire loads of the top level, the clock driver on EN and the controller on CMP
 Cw_tap TAP 0 10f

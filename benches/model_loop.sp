@@ -19,6 +19,13 @@ Vvddl VDDL 0 pwl(0 0 {tramp} {vddl})
 * reference and clock through a source resistance, 1 ns edges
 Vref VREFS 0 pwl(0 0 {tramp} 1.2)
 Rref VREFS VREF 500
+
+* REF at LEVEL 10 as the level string gives it at its worst tap, discharge off
+.param ref=1.066667
+Vlevel REFS 0 pwl(0 0 {tramp} {ref})
+Rlevel REFS REF 270k
+Xcref REF 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Rdis DIS 0 1k
 Vclk CLKS 0 pulse(0 {vddl} {tedge} 1n 1n {tperiod/2-1n} {tperiod})
 Rclk CLKS CLK 100
 
@@ -47,10 +54,10 @@ Vrt1 RTRIM1 0 pwl(0 0 {tramp} {rtrim1*vdd})
 Vrt2 RTRIM2 0 pwl(0 0 {tramp} {rtrim2*vdd})
 Vrt3 RTRIM3 0 pwl(0 0 {tramp} {rtrim3*vdd})
 
-Xcomp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
+Xcomp TAP VREF REF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL 0 lakhv_comp
 Xclkdrv CLK EN PEN VREF PHI1 PHI2 ENB VDD VDDL 0 lakhv_clkdrv
 Xpump PHI1 PHI2 ENB VOUT VDD 0 lakhv_pump
-Xdivider VOUT TAP RST RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
+Xdivider VOUT TAP REF RST DIS RTRIM0 RTRIM1 RTRIM2 RTRIM3 VDD VDDL 0 lakhv_divider
 
 * wire loads of the top level, and the controller's inputs on CMP
 Cw_tap TAP 0 10f

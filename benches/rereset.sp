@@ -20,6 +20,12 @@ VDDL vddl 0 pwl(0 0 {tramp} {vddl})
 * reference and clock through a source resistance, 1 ns edges
 VREFIN vrefin 0 pwl(0 0 {tramp} 1.2)
 RREF vrefin vref 500
+
+* REF at LEVEL 10 as the level string gives it at its worst tap, discharge off
+VLEVEL levelin 0 pwl(0 0 {tramp} 1.066667)
+RLEVEL levelin ref 270k
+XCREF ref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+RDIS dis 0 1k
 VCLKIN clkin 0 pulse(0 {vddl} {tedge} 1n 1n {tperiod/2-1n} {tperiod})
 RCLK clkin clk 100
 
@@ -43,7 +49,7 @@ VRT3 rtrim3 0 pwl(0 0 {tramp} {vdd})
 
 xdrv clk en pen vref phi1 phi2 enb vdd vddl 0 lakhv_clkdrv
 xpump phi1 phi2 enb vout vdd 0 lakhv_pump
-xdivider vout tap rst rtrim0 rtrim1 rtrim2 rtrim3 vdd vddl 0 lakhv_divider
+xdivider vout tap ref rst dis rtrim0 rtrim1 rtrim2 rtrim3 vdd vddl 0 lakhv_divider
 
 * wire loads of the top level, and the comparator's input on TAP
 CW_TAP tap 0 20f

@@ -16,12 +16,18 @@ MID_CODE = 16
 SETTLE_CYCLES = 32
 VREF = 1.2
 
+# input common mode: REF at LEVEL 15 for the search, then LEVEL 0 for the shift
+COMMON_HIGH = 1.2
+COMMON_LOW = 0.8
+# REF moves through the level string's 270 kOhm onto 2 pF, so 30 cycles are 11 time constants
+REF_SETTLE_CYCLES = 30
+
 # bench timing, relative to a rising edge of CLK
 CHANGE_DELAY = 2e-9
 EDGE = 1e-9
 READ_AHEAD = 3e-9
 
-# Trip point search, in volts at INP - VREF. Each bracket is about the spread of its trip
+# Trip point search, in volts at INP - REF. Each bracket is about the spread of its trip
 # point (offsets before trim of up to 8.5 mV, residuals under 1 mV, steps within 0.4 mV of
 # LSB_GUESS) and doubles when it misses, so no decision is spent on a wide first bracket.
 RESOLUTION = 0.02e-3
@@ -114,6 +120,11 @@ def measure(decide_search, decide_trip):
     }
 
 
+def common_mode_shift(decide_low, code, trip_high):
+    """Change of the trip point at a code when the common mode moves, from trip_high."""
+    return trip_point(lambda x: decide_low(code, x), trip_high, AFTER_HALF_WIDTH) - trip_high
+
+
 def parse_value(lines, name):
     """The number printed by ngspice as 'name = number'; anything else fails."""
     found = None
@@ -152,6 +163,11 @@ vvddl vddl 0 pwl 0 0 {RAMP} {{vddl}}
 vvref vref_source 0 pwl 0 0 {RAMP} {VREF}
 rvref vref_source vref 1k
 
+* REF as the level string gives it at its worst tap: 270 kOhm and the 2 pF MIM filter
+vlevel level_source 0 pwl 0 0 {RAMP} {COMMON_HIGH}
+rlevel level_source ref 270k
+xcref ref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * clock, first rising edge at the end of the ramp
 vclk clk_source 0 pulse 0 {{vddl}} {RAMP} 1n 1n 99n {PERIOD}
 rclk clk_source clk 1k
@@ -164,11 +180,11 @@ rcal cal_source cal 1k
         for bit in range(BITS)
     ) + f"""
 * divider node, about 4 pF behind a resistor
-vtap tap_source 0 pwl 0 0 {RAMP} {VREF}
+vtap tap_source 0 pwl 0 0 {RAMP} {COMMON_HIGH}
 rtap tap_source tap 2k
 ctap tap 0 4p
 
-xdut tap vref cal trim0 trim1 trim2 trim3 trim4 clk en cmp vdd vddl 0 lakhv_comp
+xdut tap vref ref cal trim0 trim1 trim2 trim3 trim4 clk en cmp vdd vddl 0 lakhv_comp
 .end
 """
 
@@ -220,7 +236,8 @@ class Bench:
         self.vdd = vdd
         self.vddl = vddl
         self.cycle = SETTLE_CYCLES
-        self.levels = {"cal": vddl, "tap": VREF}
+        self.common = COMMON_HIGH
+        self.levels = {"cal": vddl, "tap": COMMON_HIGH, "level": COMMON_HIGH}
         self.levels.update({f"trim{bit}": 0.0 for bit in range(BITS)})
         self.code = 0
         self.cal = 1
@@ -250,8 +267,20 @@ class Bench:
                        f"{when + EDGE:.9e} {level:.9g} ]")
         self.levels[source] = level
 
+    def move_common(self, level):
+        """Move REF and TAP to a new common mode and wait for REF to settle."""
+        when = rising_edge(self.cycle) + CHANGE_DELAY
+        self.set_level("level", level, when)
+        self.set_level("tap", level, when)
+        self.common = level
+        self.cycle += REF_SETTLE_CYCLES
+        self.spice_run("delete all")
+        self.spice_run(f"stop when time = {rising_edge(self.cycle) - READ_AHEAD:.6e}")
+        self.spice_run("resume")
+        self.check_time()
+
     def decide(self, code, cal, offset=0.0, cycles=2):
-        """Apply code, CAL and TAP = VREF + offset at a rising edge, and read CMP
+        """Apply code, CAL and TAP = REF + offset at a rising edge, and read CMP
         just before the rising edge that follows the given number of falling edges."""
         when = rising_edge(self.cycle) + CHANGE_DELAY
         if code != self.code or cal != self.cal:
@@ -259,7 +288,7 @@ class Bench:
         for bit in range(BITS):
             self.set_level(f"trim{bit}", self.vddl if code >> bit & 1 else 0.0, when)
         self.set_level("cal", self.vddl if cal else 0.0, when)
-        self.set_level("tap", VREF + offset, when)
+        self.set_level("tap", self.common + offset, when)
         self.code, self.cal = code, cal
         self.cycle += cycles
         self.spice_run("delete all")
@@ -304,6 +333,10 @@ def main():
             try:
                 bench = Bench(spice, vdd, vddl)
                 figures = measure(bench.search_decision, bench.trip_decision)
+                bench.move_common(COMMON_LOW)
+                shift = common_mode_shift(bench.trip_decision, figures["code"],
+                                          figures["trip_after_mv"] * 1e-3)
+                figures["offset_cm_shift_mv"] = shift * 1e3
                 figures["disagreements"] = bench.disagreements
                 figures["decisions"] = bench.decisions
             finally:

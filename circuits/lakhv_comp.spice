@@ -145,17 +145,19 @@ Cw_s1 S1 VSS 5f
 Cw_s2 S2 VSS 5f
 .ends lakhv_comp_preamp
 
-.subckt lakhv_comp TAP VREF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL VSS
+.subckt lakhv_comp TAP VREF REF CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK EN CMP VDD VDDL VSS
 
+* bias and trim reference on VREF, whatever level REF is at
 XBIAS VREF NB ND VDD VSS lakhv_comp_bias
 
-* input select, INP on VREF while CAL is 1 and on TAP otherwise
+* input select, INP on REF while CAL is 1 and on TAP otherwise
 * Minimum width, because every n+ junction on INP and TAP leaks into the held divider
-* (about 9 pA each at ff and 125 C). The two switches share the INP diffusion, hence XSREF's ad=0.
-XSREF VREF CALH INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0 as=0.25 pd=0 ps=2.04
+* (about 9 pA each at ff and 125 C). The two switches share the INP diffusion, so XSREF's
+* INP side has no area and INP carries only XSTAP's junction. XSREF's own sits on REF.
+XSREF REF CALH INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0 pd=2.04 ps=0
 XSTAP TAP CALB INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 
-XPRE INP VREF NB ND T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B E1 E2 VDD VSS lakhv_comp_preamp
+XPRE INP REF NB ND T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B E1 E2 VDD VSS lakhv_comp_preamp
 
 * clock, the latch evaluates while CLK is low
 XSCK CLK CKH CKHB VDD VDDL VSS lakhv_comp_shift

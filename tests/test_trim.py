@@ -138,10 +138,11 @@ def test_failed_resume_is_caught():
 class FakeSpice:
     """Answers the bench's commands like ngspice would, for a comparator with a known offset."""
 
-    def __init__(self, offset, lsb, vdd=3.3, vddl=1.8, garble=None, lag=0.0):
+    def __init__(self, offset, lsb, vdd=3.3, vddl=1.8, garble=None, lag=0.0, shift_per_volt=0.0):
         self.trip = comparator(offset, lsb)
+        self.shift_per_volt = shift_per_volt
         self.vdd, self.vddl = vdd, vddl
-        self.levels = {"cal": vddl, "tap": trim.VREF}
+        self.levels = {"cal": vddl, "tap": trim.COMMON_HIGH, "level": trim.COMMON_HIGH}
         self.levels.update({f"trim{bit}": 0.0 for bit in range(trim.BITS)})
         self.stop = None
         self.now = 0.0
@@ -166,8 +167,9 @@ class FakeSpice:
             if self.garble:
                 return [self.garble]
             code = sum(1 << bit for bit in range(trim.BITS) if self.levels[f"trim{bit}"] > 0.5 * self.vddl)
-            offset = 0.0 if self.levels["cal"] > 0.5 * self.vddl else self.levels["tap"] - trim.VREF
-            above = offset > self.trip(code)
+            offset = 0.0 if self.levels["cal"] > 0.5 * self.vddl else self.levels["tap"] - self.levels["level"]
+            shift = self.shift_per_volt * (self.levels["level"] - trim.COMMON_HIGH)
+            above = offset > self.trip(code) + shift
             return [f"v(cmp)[length(time)-1] = {self.vddl if above else 0.0:.10e}",
                     f"v(en)[length(time)-1] = {0.0 if above else self.vdd:.10e}"]
         return []
@@ -244,3 +246,38 @@ def test_main_without_environment_fails_and_prints_nothing(tmp_path):
                             capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# common-mode shift
+
+@pytest.mark.parametrize("shift", [0.6e-3, -0.9e-3, 2.4e-3])
+def test_common_mode_shift_known_answer(shift):
+    trip_high = 0.35e-3
+    found = trim.common_mode_shift(lambda code, x: int(x > trip_high + shift), 20, trip_high)
+    assert found == pytest.approx(shift, abs=trim.RESOLUTION)
+
+
+def test_common_mode_shift_uses_the_code_given():
+    seen = []
+    trim.common_mode_shift(lambda code, x: seen.append(code) or int(x > 0.0), 13, 0.0)
+    assert set(seen) == {13}
+
+
+def test_common_mode_shift_out_of_reach_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.common_mode_shift(lambda code, x: 1, 20, 0.0)
+
+
+@pytest.mark.parametrize("shift_per_volt", [5e-3, -2.5e-3])
+def test_bench_moves_ref_and_tap_together(shift_per_volt):
+    spice = FakeSpice(5.3e-3, 1.2e-3, shift_per_volt=shift_per_volt)
+    bench = trim.Bench(spice, 3.3, 1.8)
+    figures = trim.measure(bench.search_decision, bench.trip_decision)
+    cycle = bench.cycle
+    bench.move_common(trim.COMMON_LOW)
+    assert bench.cycle == cycle + trim.REF_SETTLE_CYCLES
+    assert spice.levels["level"] == pytest.approx(trim.COMMON_LOW)
+    assert spice.levels["tap"] == pytest.approx(trim.COMMON_LOW)
+    found = trim.common_mode_shift(bench.trip_decision, figures["code"], figures["trip_after_mv"] * 1e-3)
+    expected = shift_per_volt * (trim.COMMON_LOW - trim.COMMON_HIGH)
+    assert found == pytest.approx(expected, abs=2 * trim.RESOLUTION)
