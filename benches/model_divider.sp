@@ -24,6 +24,7 @@ Vvddl VDDL 0 pwl(0 0 {tramp} {vddl})
 
 Vref VREFS 0 pwl(0 0 {tramp} 1.2)
 Rref VREFS VREF 500
+
 Vclk CLKS 0 pulse(0 {vddl} {tedge} 1n 1n {tperiod/2-1n} {tperiod})
 Rclk CLKS CLK 100
 
