@@ -120,6 +120,19 @@ def settle_time(time, vout, start, end, target, accuracy=ACCURACY):
     return crossing(t, v, last + 1, edge) - start
 
 
+def peak(time, vout, step, end, target, accuracy=ACCURACY):
+    """Highest VOUT from its first entry into the band about target after step up to end,
+    so that a fall from a higher level is not taken as an overshoot; over the whole span
+    if it never enters."""
+    since = (time >= step) & (time <= end)
+    t, v = time[since], vout[since]
+    if t.size < 2:
+        raise WaveformError(f"no points from {step * 1e6:.2f} to {end * 1e6:.2f} us")
+    inside = np.flatnonzero(np.abs(v - target) <= accuracy * target)
+    first = inside[0] if inside.size else 0
+    return float(np.max(v[first:]))
+
+
 def ready_figures(time, ready, half, name, step, hold_start, hold_end, first):
     """READY high at the end of the hold, the time from the step to its last rise, and
     for a change in run whether READY was cleared before the hold."""
@@ -152,7 +165,7 @@ def figures(waves):
         result[f"step_{name}_us"] = step * 1e6
         result[f"mean_{name}"] = average(time, vout, start, end)
         result[f"ripple_{name}"] = float(np.max(vout[hold]) - np.min(vout[hold]))
-        result[f"peak_{name}"] = float(np.max(vout[since]))
+        result[f"peak_{name}"] = peak(time, vout, step, end, level)
         result.update(ready_figures(time, ready, half, name, step, start, end, index == 0))
 
     settles = {"rise_6to9_us": holds[1], "fall_9to8_us": holds[2]}

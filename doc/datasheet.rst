@@ -99,19 +99,23 @@ Pins
    * - VREF
      - input
      - 1.2 V
-     - reference, loaded by the comparator and the VCLK doubler
+     - reference, loaded by the level string (about 1 uA), the comparator and the VCLK doubler
    * - RTRIM0 to RTRIM3
      - input
      - VDD or VSS
      - static ratio trim, code 9 (RTRIM0 and RTRIM3 to VDD) at typical
+   * - LEVEL0 to LEVEL3
+     - input
+     - VDDL
+     - output level, 6.0 V + 0.2 V x LEVEL (8.0 V at LEVEL = 10); the four pins must change within 100 ns of each other
    * - VOUT
      - output
-     - 8.0 V
+     - 6.0 to 9.0 V
      - program and erase supply
    * - READY
      - output
      - VDDL
-     - high from the first decision above the trip point
+     - high once the loop regulates at the selected level, low from a level change until then
 
 Operating conditions
 --------------------
@@ -161,19 +165,19 @@ corner.
      - 1
      - 1
      - 0
-     - VOUT and TAP held at 0 V, pump header off, both comparator inputs at VREF
+     - VOUT and TAP held at 0 V, pump header off, both comparator inputs at REF, level code 10
    * - Settle
      - 32
      - 1
      - 1
      - 0
-     - bias, VCLK and comparator settle
+     - bias, VCLK, comparator and REF settle; the LEVEL pins are passed after two equal samples
    * - Search
      - 5 x 2
      - 1
      - 1
      - 0
-     - one trim bit a step, kept or cleared on the second decision
+     - one trim bit a step, kept or cleared on the second decision; the level code is held
    * - Connect
      - 2
      - 0
@@ -185,7 +189,7 @@ corner.
      - 0
      - 0
      - 1
-     - pump clocked whenever the latched decision says TAP is below VREF
+     - pump clocked whenever the latched decision says TAP is below REF; level changes are passed
 
 In run, the pump's output transfer happens while CLK is high, the comparator
 latches on the falling edge, and its decision runs or skips the very next

@@ -300,3 +300,148 @@ pump, extracted unless they say schematic, or from the CI run named.
        commit 12864da, whose trim search starts its brackets differently,
        and 1.30 mV over CI's 30.
      - trim, 100 samples at ss_cold, recorded in the README beside CI's 30
+
+Review of the long hold and the programmable level
+--------------------------------------------------
+
+The plan's sections on the long hold and the programmable level were reviewed
+before any circuit was written (L1 to L5), and L6 was found while the work was
+set out. The plan then chose the level on the comparator's reference input
+instead of switching groups of C_bot. Before the blocks were built, one more
+review took the specification, the plan and the block design (level string,
+its switch, the controller's level logic and the leak cuts) and worked cases
+by hand, without simulation (R1 to R10). Each row below names the test or run
+that covers it. Figures are from the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G3
+     - TAP drifted -126 mV/ms at VOUT at ff, 2.7 V, 125 C and -79 mV/ms at
+       ss_hot, so the output left 8.0 V +2% after 1.28 and 2.03 ms.
+     - an EEPROM write at 125 C leaves the band
+     - Leaks cut at their causes and the divider scaled (R5, R6). The drift is -10.99 mV/ms at ss_hot and -15.07 mV/ms at the fast, hot, low-supply crossing (divider bench, ``signoff sim`` on the merged divider).
+     - divider rows ``divider_drift`` (every corner) and
+       ``divider_drift_fast_hot`` (ff, 2.7 V, 125 C, VDDL 1.6 V), read with
+       ``gmin=1e-15``; ``make hold`` (2 ms at ss_hot and the crossing)
+   * - L1
+     - Switching binary groups of C_bot while running left the groups
+       switched out with their charge, so 8.2 to 8.4 V regulated at 9.0 V,
+       and pins moving 0111 to 1000 could be sampled as 1111.
+     - level rows broken by an ordinary step
+     - The level is chosen on the comparator's reference from a resistor
+       string, so the divider's charge is never touched. The pins are
+       synchronised and a code passes after two equal samples.
+     - bench ``levels`` (6.0, 9.0, 8.0 V at ss_hot and ff_cold); the Icarus
+       bench with 7 to 8, 11 to 12, 15 to 0 and skewed pins
+   * - L2
+     - 26 mV/ms over 5 ms is 130 mV, over the 120 mV band at 6.0 V.
+     - the 5 ms aim did not close
+     - The drift aim is 16 mV/ms at VOUT, stated at 8.0 V.
+     - divider drift rows
+   * - L3
+     - Floating plates of groups switched out leaked about 8 pA each onto
+       TAP, so the leak depended on the level.
+     - hold aim at every level but 8.0 V
+     - No switched groups on TAP. The ratio is fixed, so TAP's capacitance
+       and leaks are the same at every level.
+     - divider drift rows
+   * - L4
+     - Two single-level runs and a transistor-logic level step would have
+       taken CI to 157 to 183 CPU minutes.
+     - CI budget
+     - One co-simulated ``levels`` bench with a schedule of three levels at
+       two corners. Model points per level come from
+       ``model/characterise.py --levels`` outside CI.
+     - CPU printed by ``.ci/run``
+   * - L5
+     - An out group's plate loaded TAP by about 4 fF, so the step came out
+       0.192 V and LEVEL 0 sat 78 mV high.
+     - LEVEL 0 mean and the yield
+     - The step is set by 45 equal poly units.
+     - ``level_string`` rows (tap error within 2 mV over all 16 codes, step
+       within 24.0 to 29.3 mV); divider trip at LEVEL 0, 10 and 15
+   * - L6
+     - With the level on the reference, a lowered level with no load was
+       never reached, since nothing draws VOUT down.
+     - a lowered level is never reached
+     - A discharge of a few uA on VOUT, enabled by the controller only
+       after a lowered code until the first settled "below" decision.
+     - ``levels`` fall from 9.0 to 8.0 V; the no-load fall in
+       ``doc/crossings.rst``
+   * - R1
+     - REF settles with a time constant of about 0.5 us, so the first
+       decisions after a new code compare against the old tap. A stale
+       "below" cleared the discharge and raised READY with VOUT still
+       1 V high.
+     - READY at the wrong level
+     - The controller ignores the comparator for 16 cycles (3.2 us) after
+       every pass. The filter capacitor was cut from 2 to 1 pF so that the
+       15 to 0 jump settles within 1 mV in 2.75 us at ss_hot, inside the
+       blank.
+     - Icarus bench (loop model with a lagging REF); ``level_settle`` row
+   * - R2
+     - Lowering then raising to a code still below VOUT cleared the
+       discharge, so with no load VOUT stayed at 8.7 V and READY never rose.
+     - VOUT stuck above the level
+     - The discharge is armed on every pass and drives only on settled
+       "above" decisions, until the first settled "below".
+     - Icarus bench, 15 to 5 then 5 to 10 from 8.8 V
+   * - R3
+     - At 2 uA a 3 V fall on 42 pF takes 63 us.
+     - a full fall misses 40 us
+     - The sink is 0.42/13.5 and draws 3.37 uA at ss_hot and 8.0 V to 17.8 uA at ff_cold and 9.0 V (``divider_discharge``), so a 3 V fall on 42 pF takes at most 37 us.
+     - ``levels`` fall rows; the no-load fall in ``doc/crossings.rst``
+   * - R4
+     - By the plan's rule of thumb the top node at 9.0 V would reach about
+       11.4 V at ff_cold and a stage-5 MIM 4.84 V.
+     - ratings at 9.0 V
+     - None needed. With the output held at 9.0 V at ff_cold the extracted
+       pump's top node is 9.52 V and its stage-5 MIMs 4.04 V, and 10.16 V
+       and 4.34 V held at 9.675 V (``pump_load`` with ``vhold``, ``signoff
+       sim`` on the merged level branch).
+     - ``levels`` stress rows and ``levels_top_node`` at ss_hot and ff_cold
+   * - R5
+     - After the first three cuts 32 to 38 pA remain, over the 30 pA that
+       16 mV/ms allows at 1.86 pF.
+     - drift aim missed
+     - C_top is 24 stacks (2.48 pF) and C_bot 149. Three times was measured first and missed (-19.98 mV/ms at the crossing, ``doc/failures.rst``).
+     - divider drift rows
+   * - R6
+     - Tying an off trim plate to TAP through a switch puts two junctions
+       and a channel on TAP for each bit, more than a floating plate leaks.
+     - more leak, not less
+     - Measured and dropped: -45.4 against -20.0 mV/ms floating, at 18 stacks. The off plates float.
+     - divider drift rows
+   * - R7
+     - 16 mV/ms over 5 ms is 1.33% of 6.0 V, which leaves 40 mV for the
+       mean's own error at LEVEL 0.
+     - 5 ms hold at 6.0 V is marginal
+     - The 5 ms hold is stated at 8.0 V. The model prints the longest hold
+       within 2% at each level from the measured drift.
+     - ``model/sweeps.py`` hold column; datasheet hold table
+   * - R8
+     - Pin bits that move apart by nearly a full cycle can be sampled as an
+       intermediate code twice.
+     - a wrong code for a few us
+     - The datasheet asks that the LEVEL pins change within 100 ns of each
+       other. The Icarus bench skews them by 90 to 95 ns.
+     - Icarus bench
+   * - R9
+     - Synchroniser registers reset to 0 while the level resets to 10 would
+       pass code 0 for nothing in the settle phase.
+     - a needless REF step
+     - Every level register resets to 10.
+     - Icarus reset test
+   * - R10
+     - The T switch's middle-node tie turning on before the reset devices
+       are off shorts REF to VSS for a moment and kicks TAP.
+     - a few mV of extra injection
+     - The tie has its own gate, TIE, which rises through a long PMOS 2.7 ns (tt) to 5.2 ns (ss_hot) after RSTH falls. The hold error is -0.41 mV at tt and -1.01 mV at the crossing.
+     - ``divider_hold`` row (injection plus drift)

@@ -309,6 +309,29 @@ Trip point 40 mV low with the comparator on TAP (divider, tt)
    11, which puts the typical mean at 7.998 V (hvgen, tt, before the pump's
    flying capacitors grew to 94 um).
 
+Drift of -20 mV/ms with C_top of 18 stacks (divider, ff, 2.7 V, 125 C)
+   After the input junction, the dummy and the reset switch were cut, about
+   37 pA still left TAP, and with C_top scaled three times (1.86 pF) the drift
+   was -19.98 mV/ms against the 16 mV/ms aim. C_top is now 24 stacks and C_bot
+   149, which gives -15.07 mV/ms at the crossing and -10.99 mV/ms at ss_hot
+   (``gmin=1e-15``).
+
+Off trim plates tied to TAP (divider, ff, 2.7 V, 125 C)
+   Tying an off trim plate to TAP through a switch, so that it no longer
+   floats, put the switch's junctions and the bit's pull-down channel straight
+   on TAP. The drift went from -20.0 to -45.4 mV/ms at 18 stacks. The off plates
+   float again.
+
+Ratio 0.13266 from the first C_bot estimate (divider, tt)
+   113 C_bot stacks against 18 C_top put the trip at 8.04 V, since the plates'
+   edge capacitance and the wire on TAP scale differently from the stacks.
+   C_bot was set from that measurement, 149 stacks against 24.
+
+Discharge sink too weak or too strong (divider_discharge)
+   At l=14 the VOUT sink gave 3.23 uA at ss_hot and 8.0 V, too little for a
+   3 V fall on 42 pF in 40 us, and at l=12 it gave 20.5 uA at ff_cold and
+   9.0 V. It is 0.42/13.5, for 3.37 to 17.8 uA.
+
 Controller
 ----------
 
@@ -330,6 +353,13 @@ PEN raced the clock driver's latch (release, ff, -40 C, 2.7 V, extracted pump)
    of hold and 99.66 ns of setup margin there. The co-simulated twin accepted
    only rising-edge flops as outputs, and now takes dfrtn_1 too, whose output
    stage is the same as inv_1's.
+
+Level reference too slow for the controller's blank (level_string, ss_hot)
+   With a 2 pF filter on REF the 15 to 0 jump took 5.3 us to come within 1 mV,
+   longer than the 16 cycles (3.2 us) for which the controller ignores the
+   comparator after a new code. The string's resistance sets the time, and a
+   switch tree twice as wide changed it by 2%. The filter is now about 1 pF,
+   for 2.75 us at ss_hot.
 
 Whole generator
 ---------------

@@ -64,7 +64,8 @@ def test_holds_settling_and_ready():
         assert result[f"ready_{name}"] == 1
     assert result["peak_6v0"] == pytest.approx(6.3)
     assert result["peak_9v0"] == pytest.approx(9.13, abs=1e-3)
-    assert result["peak_8v0"] == pytest.approx(9.03, abs=1e-3)
+    # the fall from 9.03 V is not an overshoot: the peak counts from 8.16 V down
+    assert result["peak_8v0"] == pytest.approx(8.16, abs=2e-3)
     assert result["rise_6to9_us"] == pytest.approx(5.58, abs=0.01)
     assert result["fall_9to8_us"] == pytest.approx(8.7, abs=0.01)
     assert result["ready_6v0_us"] == pytest.approx(15.0, abs=0.01)
@@ -158,3 +159,12 @@ def test_top_node():
         levels_post.top_node("vn5_max = nan\n")
     with pytest.raises(hvgen_post.RunError):
         levels_post.top_node("vn5_max = 9.7x\n")
+
+
+def test_overshoot_after_a_fall_is_seen():
+    columns = waves()
+    time, vout = columns["time"], columns["v(vout)"]
+    vout[(time >= 140e-6) & (time < 140.1e-6)] = 8.5
+    result = levels_post.figures(columns)
+    assert result["peak_8v0"] == pytest.approx(8.5)
+    assert result["peak_9v0"] == pytest.approx(9.13, abs=1e-3)
