@@ -199,6 +199,89 @@ Release (PEN) comes about 9.1 us after RSTN rises (10.15 us from the start of th
 supply ramp in the benches), half a period after RST falls, so that PEN reaches the clock
 driver's latch half a period from the edges on which it closes.
 
+Programmable level
+------------------
+
+The output level is chosen on the comparator's reference, not in the divider.
+The divider's ratio is fixed near VREF / 9.0 V, and the comparator's INN
+takes REF, one tap of a string of 45 equal poly resistors between VREF and
+VSS, through a 16-way tree of native switches and a 1 pF filter. Tap k is
+VREF (30 + k) / 45, so LEVEL sets VOUT = 6.0 V + 0.2 V x LEVEL. Because the
+divider's charge is never touched, a level can change in either direction
+while the loop runs.
+
+The controller samples LEVEL[3:0] on CLK through two flops and passes a new
+code only after two equal samples, so pins that move apart are never seen as
+a third code if they all change within 100 ns of each other. Codes are passed
+in the settle phase and in run, and held during the search, so the offset is
+trimmed at the tap selected at release. After every pass the controller
+ignores the comparator for 16 cycles (3.2 us) while REF settles, and READY is
+low until the first settled decision above the new level that follows one
+below it. A lowered level is reached through a small sink on VOUT (3.4 uA at
+ss_hot to 17.8 uA at ff_cold), which the controller enables after the blank
+while the settled decisions say above and disables at the first one below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LEVEL
+     - Level
+     - Mean, ss_hot
+     - Mean, ff_cold
+     - Ripple
+     - Peak
+   * - 0
+     - 6.0 V
+     - 6.028 V
+     - 6.025 V
+     - 0.252 to 0.303 V
+     - 6.171 V
+   * - 15
+     - 9.0 V
+     - 8.946 V
+     - 8.966 V
+     - 0.185 to 0.193 V
+     - 9.064 V
+   * - 10
+     - 8.0 V
+     - 7.977 V
+     - 7.991 V
+     - 0.214 to 0.215 V
+     - 8.242 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level change
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - 6.0 to 9.0 V, until within 2% of 9.0 V
+     - 8.75 us
+     - 7.35 us
+     - at most 40 us
+   * - 9.0 to 8.0 V, until within 2% of 8.0 V, 10 uA load
+     - 5.30 us
+     - 4.75 us
+     - at most 40 us
+   * - READY after the change to 9.0 V
+     - 8.15 us
+     - 7.95 us
+     - 
+   * - READY after the change to 8.0 V
+     - 5.15 us
+     - 4.95 us
+     - 
+
+Both tables are from the levels bench (release at LEVEL 0, LEVEL 15 40 us
+after release, LEVEL 10 60 us later, 20 us holds, 40 pF and 10 uA, controller
+co-simulated, extracted pump and schematic blocks), ``signoff sim`` on commit
+d17c2d5. The peak of a lowered level counts from the output's first entry
+into its 2% band. The first pump cycle after a fall carries the charge stored
+for the higher level, which gives the 8.24 V peak at 8.0 V. With the output
+held at 9.0 V at ff_cold the extracted pump's top node reaches 9.52 V and a
+stage-5 MIM 4.04 V (pump_load with ``--at vhold=9.0 --at vstep=0``).
+
 Electrical characteristics
 --------------------------
 

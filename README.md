@@ -51,9 +51,10 @@ What is not met or not built yet stands in `signoff/pending`.
 | lakhv | circuits/lakhv.spice | top level, wires the blocks |
 | lakhv_clkdrv | circuits/lakhv_clkdrv.spice | VCLK from VREF, level shifters, cycle gating, non-overlapping phases |
 | lakhv_pump | circuits/lakhv_pump.spice | five CTS stages (native switches on stages 2 to 4, a normal-threshold switch on stage 1, a PMOS on stage 5), PMOS output transfer, header, stage nodes emptied in reset |
-| lakhv_divider | circuits/lakhv_divider.spice | stacked-MIM divider, 4-bit ratio trim, reset and discharge switches |
-| lakhv_comp | circuits/lakhv_comp.spice | bias, preamplifier, gain stage, 5-bit offset trim, latch |
-| lakhv_ctrl | rtl/lakhv_ctrl.sv | reset, settle, search, connect and run |
+| lakhv_divider | circuits/lakhv_divider.spice | stacked-MIM divider (24 C_top and 149 C_bot stacks), 4-bit ratio trim, T reset switch, reset discharge and the level-lowering sink |
+| lakhv_comp | circuits/lakhv_comp.spice | bias, preamplifier, gain stage, 5-bit offset trim, latch; INN on REF |
+| lakhv_level | circuits/lakhv_level.spice | 45-unit poly string from VREF, 16-way native switch tree and filter onto REF |
+| lakhv_ctrl | rtl/lakhv_ctrl.sv | reset, settle, search, connect and run; LEVEL synchroniser, READY and the sink enable |
 
 ## Set-up and use
 
@@ -64,7 +65,7 @@ make typ     # the whole generator at 3.3 V and 27 C: reset, calibration, 40 pF 
 make test    # unit tests and the whole sign-off, as CI runs them
 ```
 
-`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, and the bench `release`, which times PEN against the clock driver's latch at release with the fastest logic (`doc/crossings.rst`). `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER optional, tt by default) runs the block benches at that point and prints the model's mean, ripple and rise. `make flow` runs the controller through the stock OpenROAD flow in `build/flow`. `python3 model/characterise.py` makes the model's parameter table `model/parameters.csv`, and `python3 model/sweeps.py` the supply and temperature sweeps, the 1000-sample yield and the longest hold at 125 C. `doc/plots.py` makes the datasheet's curves.
+`make corners` repeats the whole-generator run at every corner and `make mc` runs the trim search over 30 mismatch samples at every corner. `make layout` draws the pump (`layout/lakhv_pump.py`, KLayout's Python module), runs the kit's capm.10 rules on it and signs it off through `signoff/lakhv_pump.toml`. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, and the bench `release`, which times PEN against the clock driver's latch at release with the fastest logic (`doc/crossings.rst`). `make model VDD=2.7 TEMP=125 LOAD=10e-6 LEVEL=0` (CORNER optional, tt by default; LEVEL 10 by default) runs the block benches at that point and prints the model's mean, ripple and rise at that level. `make flow` runs the controller through the stock OpenROAD flow in `build/flow`. `python3 model/characterise.py` makes the model's parameter table `model/parameters.csv`, and `python3 model/sweeps.py` the supply and temperature sweeps, the 1000-sample yield and the longest hold at 125 C. `doc/plots.py` makes the datasheet's curves.
 
 The project needs ngspice (with the d_cosim code model and its Icarus bridge), Yosys (with read_slang), Icarus Verilog, KLayout's Python module, Magic and Netgen, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/lakhv.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. What is not met yet, or not built yet, is listed in `signoff/pending`, which CI prints.
 
