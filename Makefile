@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build python typ corners mc crossings test unit signoff layout model flow clean
+.PHONY: all build python typ corners mc crossings hold hold_ss_hot hold_ff_hot test unit signoff layout model flow clean
 
 all: build
 
@@ -74,6 +74,17 @@ crossings: build
 	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --out build/crossings/release
 	$(SIGNOFF) sim benches/crossings.toml release --corner ff_cold --at vdd=2.7 --out build/crossings/release_2v7
 	$(SIGNOFF) sim benches/crossings.toml release --corner ss_cold --at vdd=3.6 --out build/crossings/release_slow
+
+# The divider bench held for 2 ms at 125 C, slow and fast, outside CI (make -j2 hold runs both
+# points at once)
+hold: hold_ss_hot hold_ff_hot
+
+hold_ss_hot: build
+	$(SIGNOFF) sim benches/crossings.toml hold --corner ss_hot --at thold=2m --out build/hold/ss_hot
+
+hold_ff_hot: build
+	$(SIGNOFF) sim benches/crossings.toml hold --corner ff_cold --at vdd=2.7 --at temp=125 --at vddl=1.6 \
+	    --at thold=2m --out build/hold/ff_hot_2v7
 
 # the controller through the stock OpenROAD flow in build/flow, printing violations and slacks
 flow:
