@@ -96,6 +96,54 @@ The divider holds within 6.2 mV at the fast, hot, low-supply crossing. Its
 drift there means the longest hold within 2% (160 mV at VOUT) is about 1.2 ms
 at 125 C, less the mean's own offset from 8.0 V.
 
+Long hold at 125 C
+------------------
+
+In the hold, the loop keeps TAP at REF and nothing recharges the divider, so
+TAP's junction leakage moves VOUT by I / C_top. The bench ``divider`` holds for
+57 us in CI, which is too short to show whether that drift stays linear over a
+hold of milliseconds. The hold length is the deck parameter ``thold``, and
+``make hold`` runs the same deck for 2 ms (``--at thold=2m``, bench ``hold`` in
+``benches/crossings.toml``) at ss_hot and at the fast, hot, low-supply crossing
+(ff_cold with VDD 2.7 V, VDDL 1.6 V and 125 C). VOUT is driven at 8.2 V through
+10 kOhm during the hold, and TAP is averaged over one clock period at the start,
+the middle and the end of the hold, with gmin at 1e-15 S. Drift figures are
+referred to VOUT through the ratio.
+
+The figures below are from commit 6e31f3f with the divider and comparator as
+schematics. Each run took about 13 CPU minutes on one core (570k and 550k time
+points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench divider, 2 ms hold)
+     - ss, 125 C, 2.7 V (ss_hot)
+     - ff, 125 C, 2.7 V
+   * - drift at VOUT over the 2 ms
+     - -21.9 mV
+     - -30.1 mV
+   * - drift rate over the whole hold
+     - -10.95 mV/ms
+     - -15.06 mV/ms
+   * - drift rate, first and second millisecond
+     - -10.96, -10.95 mV/ms
+     - -15.06, -15.06 mV/ms
+   * - hold error at VOUT at the end (injection and drift)
+     - -21.7 mV
+     - -30.3 mV
+   * - trip point (code 9)
+     - 7.951 V
+     - 7.967 V
+
+The two halves agree to 0.1% at ss_hot and to every printed digit at the fast
+crossing, so the leakage does not change as TAP moves by a few mV and the
+drift can be scaled to longer holds. The longest hold within 2% (160 mV) is
+160 mV, less the regulated mean's own offset from 8.0 V, divided by 15.06
+mV/ms at the fast crossing. For a mean at exactly 8.0 V that is 10.6 ms. The
+divider rows of the table above, and the 1.2 ms drawn from them, came before
+the divider was scaled to 24 C_top stacks with its T reset switch.
+
 PEN at release
 --------------
 
