@@ -106,12 +106,24 @@ def write_table(path, columns, rows, source):
 def characterise_levels(jobs):
     points = [(p, v, t, level) for p in PROCESS_CORNERS for v in SUPPLIES for t in TEMPERATURES
               for level in LEVEL_POINTS]
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            rows = list(pool.map(lambda point: level_point(*point), points))
-    except (CharacteriseError, OSError) as error:
+    # Every point runs even after one fails, so that a single weak corner does not throw away
+    # the rest of an hour's run. The table is still written only when every point has passed.
+    def attempt(point):
+        try:
+            return level_point(*point), None
+        except (CharacteriseError, OSError) as error:
+            return None, error
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(attempt, points))
+    failures = [error for _, error in results if error is not None]
+    for error in failures:
         print(f"characterise.py: {error}", file=sys.stderr)
+    if failures:
+        print(f"characterise.py: {len(failures)} of {len(points)} points failed; "
+              f"{LEVEL_TABLE.relative_to(ROOT)} not written", file=sys.stderr)
         return 1
+    rows = [row for row, _ in results]
     write_table(LEVEL_TABLE, LEVEL_COLUMNS, rows,
                 "bench model_point of benches/model.toml at each level")
     try:

@@ -346,3 +346,26 @@ def test_characterise_reads_the_last_value(tmp_path):
     assert characterise.values(log, ["voc", "rout_kohm"]) == {"voc": 11.5, "rout_kohm": 95.0}
     with pytest.raises(characterise.CharacteriseError):
         characterise.values(log, ["voc", "trip_vout"])
+
+
+def test_level_run_keeps_going_and_writes_nothing_on_a_failure(tmp_path, monkeypatch):
+    table = tmp_path / "levels.csv"
+    monkeypatch.setattr(characterise, "LEVEL_TABLE", table)
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    tried = []
+
+    def point(process, vdd, temp, level):
+        tried.append((process, vdd, temp, level))
+        if (process, vdd, temp, level) == ("tt", 2.7, -40, 0):
+            raise characterise.CharacteriseError("pump not held")
+        return {"process": process, "vdd": vdd, "temp": temp, "level": level, "voc": 11.0,
+                "rout_kohm": 100.0, "pump_low_v": 7.6, "trip_vout": 8.0}
+
+    monkeypatch.setattr(characterise, "level_point", point)
+    assert characterise.characterise_levels(1) == 1
+    assert len(tried) == 36
+    assert not table.exists()
+
+    monkeypatch.setattr(characterise, "level_point", lambda *p: point("ff", *p[1:]))
+    assert characterise.characterise_levels(2) == 0
+    assert len(characterise.regulation.read_table(table, characterise.LEVEL_COLUMNS)) == 36
