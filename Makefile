@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build python typ corners mc crossings hold hold_ss_hot hold_ff_hot test unit signoff layout model flow clean
+.PHONY: all build python typ typ_transistors corners mc crossings hold hold_ss_hot hold_ff_hot test unit signoff layout model flow clean
 
 all: build
 
@@ -35,6 +35,10 @@ build/stress/%.inc: benches/%.sp benches/stress.py $(BLOCKS)
 
 typ: build
 	$(SIGNOFF) sim $(CONFIG) hvgen --corner tt
+
+# the same with the controller as the kit's transistors, outside CI (about 45 CPU minutes)
+typ_transistors: build
+	$(SIGNOFF) sim $(CONFIG) hvgen --corner tt --at ctrl_cosim=0 --out build/typ_transistors
 
 corners: build
 	$(SIGNOFF) sim $(CONFIG) hvgen --corner $(subst $(space),$(comma),$(CORNERS))

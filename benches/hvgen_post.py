@@ -19,9 +19,10 @@ COSIM_CONTROLLER = ROOT / "build" / "ctrl" / "lakhv_ctrl_cosim.spice"
 # the gates compiled for Icarus, which the co-simulated netlist names without a folder
 COSIM_GATES = ROOT / "build" / "ctrl" / "lakhv_ctrl_cosim.vvp"
 
-# The typical run keeps the controller's kit transistors. Elsewhere its gates run in Icarus,
-# which halves the run; --at ctrl_cosim=1 or 0 forces either at any corner.
-TRANSISTOR_CORNERS = {"tt"}
+# The controller's gates run in Icarus at every corner. With the level logic its kit transistors
+# cost about 45 CPU minutes at tt, which CI cannot afford, so make typ_transistors runs that
+# case outside CI; --at ctrl_cosim=1 or 0 forces either at any corner.
+TRANSISTOR_CORNERS = set()
 
 TARGET = 8.0
 HOLD_START = 40e-6

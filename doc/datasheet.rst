@@ -2,9 +2,11 @@ Lakhv datasheet
 ===============
 
 Lakhv makes a regulated 8.0 V rail for EEPROM program and erase from a 2.7 to
-3.6 V supply on SKY130. A five-stage charge-transfer-switch pump with native
-switches on its inner stages charges the output, a capacitive divider scales it down to the 1.2 V
-reference, and a clocked comparator decides on every cycle of the 5 MHz clock
+3.6 V supply on SKY130, and four LEVEL pins move it from 6.0 to 9.0 V in steps
+of 0.2 V. A five-stage charge-transfer-switch pump with native
+switches on its inner stages charges the output, a capacitive divider scales it down by a
+fixed ratio near VREF / 9.0 V, and a clocked comparator compares it with one tap of a
+resistor string from the 1.2 V reference and decides on every cycle of the 5 MHz clock
 whether the next pump cycle runs. At every power-up a start-up controller in
 sky130_fd_sc_hd trims the comparator's offset by a binary search, and only then
 releases the pump. From release it reaches 8.0 V within 12.5 to 25.9 us into 40 pF
@@ -512,19 +514,46 @@ The figures above are for the hold from 40 us to 60 us after release. Keep the l
 ripple and slows the rise, and a larger current lowers the mean by about one
 droop (I / (5 MHz x C_L)) more than the budget allows.
 
-The divider holds its charge only as long as its TAP node does not leak. The
-divider bench with the comparator on TAP measures a drift of TAP of -15 mV/ms
-(referred to VOUT) at tt, -79 mV/ms at ss_hot, and -126 mV/ms at the fast,
-hot, low-supply crossing (``doc/crossings.rst``). A falling TAP reads the
-output low, so the regulated output rises by that rate. From the model's
-means and these rates, the output stays within 8.0 V +-2% for 2.3 ms at ss,
-2.7 V and 125 C, and for 1.0 ms at worst, at ff, 3.6 V and 125 C
-(``model/sweeps.py``, the drift extrapolated from the bench's 57 us hold). A
-longer pulse must restart the generator through RSTN, which takes 44 cycles
-of calibration and a new rise.
+The divider holds its charge only as long as TAP does not leak, and the loop
+holds TAP at REF, so a leak on TAP moves the output by its current over C_top
+at every level. Each leak was cut at its cause (one junction on the
+comparator's input, a dummy with no junction of its own, a T reset switch
+whose middle node follows REF in the hold) and C_top was scaled to 24 stacks.
+The divider bench with the comparator on TAP, read with ``gmin=1e-15``, gives
+these drifts at VOUT over a 2 ms hold (``make hold``, schematic, commit
+6e31f3f, ``doc/crossings.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Drift
+     - First and second ms
+   * - ss, 2.7 V, 125 C
+     - -10.95 mV/ms
+     - -10.96 and -10.95 mV/ms
+   * - ff, 2.7 V, 125 C, VDDL 1.6 V
+     - -15.06 mV/ms
+     - -15.06 and -15.06 mV/ms
+
+A falling TAP reads the output low, so the regulated output rises at that
+rate, and 5 ms adds at most 75 mV. The drift is linear, so the longest hold
+within 2% of the level is (2% of the level less the mean's error) over the
+drift: at 8.0 V and the fast, hot crossing it is about 10 ms from a mean within
+10 mV of 8.0 V, and at 6.0 V, where the band is 120 mV, about 5.3 ms at worst
+(model means of the new divider at 125 C, ``model/sweeps.py`` with a drift of
+15 mV/ms). A longer pulse must restart the generator through RSTN, which takes
+44 cycles of calibration and a new rise.
 
 Known limits
 ------------
+
+At 9.0 V the pump has little to spare at ss, 2.7 V and -40 C: it gives about
+12 uA into 9.0 V there against the 10 uA load (model_point on the merged
+generator, 19.4 uA at 8.57 V and 9.3 uA at 9.18 V), so a heavier load will not
+reach LEVEL 15 at that corner. The levels bench runs at ss_hot and ff_cold
+only.
+
 
 If the comparator sticks with its decision below (EN high), the pump runs on
 every cycle and VOUT rises towards the open-loop voltage of the pump, beyond

@@ -422,6 +422,13 @@ CI over its CPU budget (clean-clone CI of 16abd32)
    596f5d5, held to two cores, took 133.7 CPU minutes.
 
 
+Transistor controller over the CPU budget (hvgen, tt, CI)
+   With the level logic the controller grew to 123 cells, and the whole
+   generator at tt with the controller as kit transistors ran for more than
+   45 CPU minutes in the CI run of 4874b6f, which took CI over its 150 minutes.
+   hvgen now co-simulates the controller's gates at every corner, and
+   ``make typ_transistors`` runs the transistor case outside CI.
+
 Model
 -----
 

@@ -90,7 +90,8 @@ def level_point(process, vdd, temp, level):
 
 
 def drift_point(process, vdd):
-    figures = simulate("signoff/lakhv.toml", "divider", process, vdd, DRIFT_TEMPERATURE,
+    # the crossings' copy of the divider bench, since the divider's own rows add a second point
+    figures = simulate("benches/crossings.toml", "hold", process, vdd, DRIFT_TEMPERATURE,
                        "run.log", ["drift_mv_per_ms"])
     return {"process": process, "vdd": vdd, "temp": DRIFT_TEMPERATURE, **figures}
 
@@ -160,7 +161,7 @@ def main(argv=None):
     write_table(TABLE, regulation.TABLE_COLUMNS, table,
                 "the block benches of benches/model.py (bench model_table of benches/model.toml)")
     write_table(DRIFT_TABLE, DRIFT_COLUMNS, drift,
-                f"the divider bench of signoff/lakhv.toml at {DRIFT_TEMPERATURE} C")
+                f"the divider bench (hold in benches/crossings.toml) at {DRIFT_TEMPERATURE} C")
     try:
         regulation.read_table(TABLE)
         regulation.read_table(DRIFT_TABLE, DRIFT_COLUMNS)

@@ -145,7 +145,8 @@ def test_missing_and_garbled_input_fail(tmp_path, capsys):
 # The run's deck and log
 
 def test_controller_by_corner():
-    assert not hvgen_post.use_cosim("tt", None)
+    assert hvgen_post.use_cosim("tt", None)
+    assert not hvgen_post.use_cosim("tt", "0")
     assert hvgen_post.use_cosim("ss_hot", None)
     assert hvgen_post.use_cosim("ff_cold", "")
     assert hvgen_post.use_cosim("tt", "1.0")

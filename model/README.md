@@ -45,7 +45,7 @@ In the CI run of 596f5d5 the closed loop took about 3.2 CPU minutes of each run 
 
 `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER defaults to tt) runs the block benches at that point through bench model_point of `benches/model.toml` and prints the model's mean, ripple and rise. On commit 596f5d5 that example gave a mean of 7.9939 V, a ripple of 0.207 V and a rise of 11.0 us (model, 1.7 CPU minutes).
 
-`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 33.6 CPU minutes (`--jobs 5`, with the benches of commit 12864da). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD. The table and `drift.csv` in the project still come from the divider of commit 12864da, before it was scaled to 24 C_top stacks and its leak cut. The block benches now read a ratio of 0.1342 at tt against the table's 0.1507, and the divider bench's drift at 2.7 V and 125 C (gmin 1e-15) is about -11 mV/ms at ss_hot and -15 mV/ms at ff against the table's -79 and -126, so both tables must be made again before their figures are quoted.
+`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 33.6 CPU minutes (`--jobs 5`, with the benches of commit 12864da). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD. The table and `drift.csv` in the project were made on commit a8a5c5a with `--jobs 3` (39.5 CPU minutes), after the divider was scaled to 24 C_top stacks and its leaks cut; the drift points come from the crossings' copy of the divider bench (`hold` in `benches/crossings.toml`), because the divider's own rows add a second point at the fast, hot crossing.
 
 `python3 model/sweeps.py` gives the supply sweep at 27 C and the temperature sweep at 3.3 V for each process, interpolating the table linearly, a 1000-sample yield at every row of the table and the longest hold at 125 C. It writes `build/model/sweeps.csv`, `levels.csv`, `level_points.csv` (mean, ripple and rise at 6.0, 8.0 and 9.0 V at every point of the table), `yield.csv` and `hold.csv` for the datasheet's plots, each headed by a line that names the generator and its tables.
 
