@@ -401,22 +401,22 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - 0.15086 (ss_cold)
      - 0.14985 to 0.15135
      - divider, schematic
-   * - Trip point of VOUT, comparator on TAP, code 9
-     - 7.944 V (ss_cold)
-     - 7.966 V
-     - 7.984 V (ff_cold)
+   * - Trip point of VOUT at LEVEL 10, comparator on TAP, code 9
+     - 7.938 V (ss_hot)
+     - 7.948 V
+     - 7.960 V (ff_cold)
      - 
      - model bench, schematic
    * - Divider hold error (injection and drift, 57 us)
-     - 
-     - -0.5 mV
-     - -4.2 mV (ss_hot)
+     - -1.01 mV (ff, 2.7 V, 125 C)
+     - -0.41 mV
+     - +0.36 mV (ss_cold)
      - within 10 mV
      - divider, schematic
    * - Model against the transistors' mean
-     - 0.02% (tt)
-     - 0.02%
-     - 0.14% (ff_cold)
+     - 0.03% (ss_cold)
+     - 0.07%
+     - 0.08% (ss_hot)
      - at most 1%
      - model bench, model and schematic
 
@@ -539,10 +539,10 @@ these drifts at VOUT over a 2 ms hold (``make hold``, schematic, commit
 A falling TAP reads the output low, so the regulated output rises at that
 rate, and 5 ms adds at most 75 mV. The drift is linear, so the longest hold
 within 2% of the level is (2% of the level less the mean's error) over the
-drift: at 8.0 V and the fast, hot crossing it is about 10 ms from a mean within
-10 mV of 8.0 V, and at 6.0 V, where the band is 120 mV, about 5.3 ms at worst
-(model means of the new divider at 125 C, ``model/sweeps.py`` with a drift of
-15 mV/ms). A longer pulse must restart the generator through RSTN, which takes
+drift. From the model's means at 125 C and the divider's drifts it is at least
+10.9 ms at 8.0 V, 8.2 ms at 6.0 V, where the band is 120 mV, and 14.0 ms at
+9.0 V, each worst at ff and 3.6 V (``model/sweeps.py`` on the table made on
+commit a8a5c5a). A longer pulse must restart the generator through RSTN, which takes
 44 cycles of calibration and a new rise.
 
 Known limits
