@@ -30,8 +30,10 @@ Where the figures come from
 ---------------------------
 
 Unless a row says otherwise, a figure is from the whole sign-off run of
-``.ci/run`` on commit 12864da (``make test``), at the four corners of the
-specification:
+``.ci/run`` on commit 8dddcc9 (``make test``), at the four corners of the
+specification. Rows of the pump alone (open loop, pump current, its line and
+VCLK) come from the CI run of commit 12864da, whose pump and clock driver did
+not change, and so do the comparator's offset, noise and delay rows:
 
 .. list-table::
    :header-rows: 1
@@ -300,41 +302,41 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - Limit
      - Source
    * - Mean output over the 20 us hold
-     - 7.969 V (ss_cold)
-     - 8.002 V
-     - 8.011 V (ff_cold)
+     - 7.955 V (ss_cold)
+     - 7.981 V
+     - 7.991 V (ff_cold)
      - 7.84 to 8.16 V
      - schematic, extracted pump
    * - Ripple, peak to peak
-     - 0.204 V (ff_cold)
-     - 0.232 V
-     - 0.232 V (tt)
+     - 0.207 V (ss_cold)
+     - 0.223 V
+     - 0.223 V (tt)
      - at most 0.4 V
      - schematic, extracted pump
    * - Highest output, first overshoot included
-     - 8.093 V (ss_cold)
-     - 8.122 V
-     - 8.124 V (ff_cold)
+     - 8.073 V (ss_cold)
+     - 8.096 V
+     - 8.097 V (ff_cold)
      - at most 8.6 V
      - schematic, extracted pump
    * - Rise from release to 98% of the mean
-     - 12.5 us (ss_hot)
-     - 17.3 us
-     - 25.9 us (ss_cold)
+     - 13.1 us (ss_hot)
+     - 18.1 us
+     - 27.7 us (ss_cold)
      - at most 40 us at ss_hot
      - schematic, extracted pump
    * - Supply current from VDD in regulation
-     - 108.7 uA (tt)
-     - 108.7 uA
-     - 110.6 uA (ss_cold)
+     - 109.0 uA (tt)
+     - 109.0 uA
+     - 109.7 uA (ss_cold)
      - at most 220 uA at tt
      - schematic, extracted pump
    * - Supply current from VDDL in regulation
-     - 0.33 uA
-     - 1.53 uA
-     - 1.53 uA (tt)
+     - 0.34 uA
+     - 0.38 uA
+     - 0.42 uA (ff_cold)
      - printed
-     - tt with the controller's transistors, elsewhere co-simulated
+     - controller co-simulated, so its own current is left out
    * - Comparator offset before trim, 120 samples
      - 
      - 
