@@ -33,7 +33,7 @@ Unless a row says otherwise, a figure is from the whole sign-off run of
 ``.ci/run`` on commit 8dddcc9 (``make test``), at the four corners of the
 specification. Rows of the pump alone (open loop, pump current, its line and
 VCLK) come from the CI run of commit 12864da, whose pump and clock driver did
-not change, and so do the comparator's offset, noise and delay rows:
+not change:
 
 .. list-table::
    :header-rows: 1
@@ -340,25 +340,25 @@ from the whole-generator bench (hvgen) unless it says otherwise.
    * - Comparator offset before trim, 120 samples
      - 
      - 
-     - 8.49 mV (ss_hot)
+     - 5.35 mV (ss_hot)
      - printed
      - trim bench, schematic
    * - Comparator offset after trim, 120 samples
      - 
      - 
-     - 0.95 mV
+     - 1.08 mV (ss_cold)
      - at most 2 mV
      - trim bench, schematic
    * - Trim step, mean over 30 samples a corner
-     - 0.85 mV (tt)
-     - 0.85 mV
-     - 0.89 mV (ss_hot)
+     - 0.86 mV (tt)
+     - 0.86 mV
+     - 0.90 mV (ss_cold)
      - at most 1.5 mV each
      - trim bench, schematic
    * - Trim step, mean plus 4.5 sigma
-     - 1.15 mV (ss_hot)
-     - 1.17 mV
-     - 1.30 mV (ss_cold)
+     - 1.16 mV (ss_hot)
+     - 1.29 mV
+     - 1.49 mV (ss_cold)
      - at most 1.5 mV
      - trim bench, schematic
    * - Comparator decision delay
