@@ -276,7 +276,8 @@ def run_bench():
     return result
 
 
-def main(argv=None):
+def command_line(argv, folder_figures, run_bench, program):
+    """--figures FOLDER reads a finished run, else the bench runs; prints "name = value"."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--figures", metavar="FOLDER",
                         help="print the figures of a finished run's waveforms, without simulating")
@@ -284,12 +285,17 @@ def main(argv=None):
     try:
         result = folder_figures(args.figures) if args.figures else run_bench()
     except (WaveformError, RunError, OSError) as error:
-        print(f"hvgen_post.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
+    # a figure that has no value is left out, so that its own row fails as missing
     for name, value in result.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return command_line(argv, folder_figures, run_bench, "hvgen_post.py")
 
 
 if __name__ == "__main__":

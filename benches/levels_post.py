@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Level schedule bench: runs levels.sp with the controller for its corner and prints the figures."""
 
-import argparse
 import pathlib
 import re
 import sys
@@ -204,20 +203,7 @@ def run_bench():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--figures", metavar="FOLDER",
-                        help="print the figures of a finished run's waveforms, without simulating")
-    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        result = folder_figures(args.figures) if args.figures else run_bench()
-    except (WaveformError, RunError, OSError) as error:
-        print(f"levels_post.py: {error}", file=sys.stderr)
-        return 1
-    # a figure that has no value is left out, so that its own row fails as missing
-    for name, value in result.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
-    return 0
+    return hvgen_post.command_line(argv, folder_figures, run_bench, "levels_post.py")
 
 
 if __name__ == "__main__":

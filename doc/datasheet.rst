@@ -279,8 +279,8 @@ while the settled decisions say above and disables at the first one below.
 
 Both tables are from the levels bench (release at LEVEL 0, LEVEL 15 40 us
 after release, LEVEL 10 60 us later, 20 us holds, 40 pF and 10 uA, controller
-co-simulated, extracted pump and schematic blocks), ``signoff sim`` on commit
-d17c2d5. The peak of a lowered level counts from the output's first entry
+co-simulated, extracted pump and schematic blocks), the CI run of commit
+8dddcc9. The peak of a lowered level counts from the output's first entry
 into its 2% band. The first pump cycle after a fall carries the charge stored
 for the higher level, which gives the 8.24 V peak at 8.0 V. With the output
 held at 9.0 V at ff_cold the extracted pump's top node reaches 9.52 V and a
@@ -552,7 +552,7 @@ Known limits
 
 At 9.0 V the pump has little to spare at ss, 2.7 V and -40 C: it gives about
 12 uA into 9.0 V there against the 10 uA load (model_point on the merged
-generator, 19.4 uA at 8.57 V and 9.3 uA at 9.18 V), so a heavier load will not
+generator of commit 7cc0576, 19.4 uA at 8.57 V and 9.3 uA at 9.18 V), so a heavier load will not
 reach LEVEL 15 at that corner. The levels bench runs at ss_hot and ff_cold
 only.
 

@@ -405,7 +405,8 @@ that covers it. Figures are from the schematic unless they say extracted.
      - None needed. With the output held at 9.0 V at ff_cold the extracted
        pump's top node is 9.52 V and its stage-5 MIMs 4.04 V, and 10.16 V
        and 4.34 V held at 9.675 V (``pump_load`` with ``vhold``, ``signoff
-       sim`` on the merged level branch).
+       sim`` on commit 029e55d, before the blocks were joined; the pump did
+       not change).
      - ``levels`` stress rows and ``levels_top_node`` at ss_hot and ff_cold
    * - R5
      - After the first three cuts 32 to 38 pA remain, over the 30 pA that

@@ -332,6 +332,13 @@ Discharge sink too weak or too strong (divider_discharge)
    3 V fall on 42 pF in 40 us, and at l=12 it gave 20.5 uA at ff_cold and
    9.0 V. It is 0.42/13.5, for 3.37 to 17.8 uA.
 
+Typical mean 19 mV under 8.0 V (hvgen, tt, CI)
+   C_bot was set so that the divider bench's trip at tt (7.958 V at code 9)
+   would sit 35 mV under the mean, as it did with the divider landed before.
+   With the scaled divider and REF behind the level string the mean sits only
+   23 mV above the trip, at 7.981 V. The next ratio-trim code (one unit of
+   about 0.28%) should correct it and has not been run yet.
+
 Controller
 ----------
 
@@ -429,6 +436,13 @@ Transistor controller over the CPU budget (hvgen, tt, CI)
    hvgen now co-simulates the controller's gates at every corner, and
    ``make typ_transistors`` runs the transistor case outside CI.
 
+Fall from 9.0 V read as an overshoot (levels, ss_hot)
+   The bench first took each hold's peak from the level change on, so the
+   8.0 V hold's peak was the 9.03 V that the output starts the fall from. The
+   peak now counts from the output's first entry into the 2% band about the
+   new level (8.242 V at ss_hot), with a unit test for an overshoot after a
+   fall.
+
 Model
 -----
 
@@ -444,3 +458,9 @@ Trip point read with device bypass (model bench, tt)
    The divider deck with ``bypass=1`` read the ratio 0.14% high and the closed
    loop's mean 30 mV low, as in the whole-generator bench. Both decks run
    without bypass.
+
+Two logs for one drift point (model/characterise.py)
+   The divider's own row at the fast, hot crossing makes ``signoff sim``
+   run a second point in the same folder, so the table run stopped on two logs
+   of the divider bench. The drift points now use the crossings' copy of the
+   bench (``hold`` in ``benches/crossings.toml``), which has no such row.

@@ -52,7 +52,7 @@ LEVEL[3:0] sets the output to 6.0 V + 0.2 V x LEVEL. The level bench calibrates 
 | 9.0 V (LEVEL 15) | 8.82 to 9.18 V | 8.946 V | 8.966 V | 0.185 to 0.193 V | 9.064 V (9.675 V) |
 | 8.0 V (LEVEL 10) | 7.84 to 8.16 V | 7.977 V | 7.991 V | 0.214 to 0.215 V | 8.242 V (8.6 V) |
 
-The step from 6.0 to 9.0 V settles within 2% in 8.75 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.30 and 4.75 us, against 40 us. READY falls at each change and rises 4.95 to 8.15 us after it. The top stage node reaches 9.56 V and a MIM 4.05 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the table made on commit a8a5c5a) puts every level within 2% at every point of its table, with means 5.989 to 6.041 V at 6.0 V and 8.926 to 8.971 V at 9.0 V. It takes 6.0 and 9.0 V from the LEVEL 10 pump line with a scaled trip, because the per-level table is not made yet (`signoff/pending`). At ss, 2.7 V, -40 C the pump gives only about 12 uA into 9.0 V against the 10 uA load.
+The step from 6.0 to 9.0 V settles within 2% in 8.75 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.30 and 4.75 us, against 40 us. READY falls at each change and rises 4.95 to 8.15 us after it. The top stage node reaches 9.56 V and a MIM 4.05 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the table made on commit a8a5c5a) puts every level within 2% at every point of its table, with means 5.986 to 6.015 V at 6.0 V and 8.917 to 8.971 V at 9.0 V at the 18 points of the table (`build/model/level_points.csv`). It takes 6.0 and 9.0 V from the LEVEL 10 pump line with a scaled trip, because the per-level table is not made yet (`signoff/pending`). At ss, 2.7 V, -40 C the pump gives only about 12 uA into 9.0 V against the 10 uA load.
 
 The comparator is trimmed at the tap selected at release, and its pair sees 0.8 to 1.2 V of common mode. Over the 30 samples at tt its trimmed offset moves by -0.07 to +0.07 mV between 1.2 and 0.8 V (trim bench, `offset_cm_shift_mv`), and by -1.18 to +1.65 mV at ss_hot, which is 12 mV at VOUT against the 120 mV band of 6.0 V; we budget 1.7 mV for it on top of the 2 mV trimmed offset. The tail keeps 466 mV or more at 0.8 V common mode (bias_start, every corner).
 
