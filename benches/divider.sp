@@ -1,6 +1,6 @@
 Lakhv divider with the comparator on TAP: ratio, trip point and drift over the hold
 
-.param code=9
+.param code=10
 * LEVEL 10 by default, 1.2 V (30+10)/45
 .param ref=1.066667
 .param t_release=4u

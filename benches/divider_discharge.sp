@@ -6,9 +6,9 @@ Lakhv divider: VOUT discharge current on DIS
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vddl vddl 0 pwl(0 0 1u {vddl})
 
-* ratio trim at code 9, RST released at 2 us
-Vrt0 rtrim0 0 pwl(0 0 1u {vdd})
-Vrt1 rtrim1 0 0
+* ratio trim at code 10, RST released at 2 us
+Vrt0 rtrim0 0 0
+Vrt1 rtrim1 0 pwl(0 0 1u {vdd})
 Vrt2 rtrim2 0 0
 Vrt3 rtrim3 0 pwl(0 0 1u {vdd})
 Vrst rst_drive 0 pwl(0 0 1u {vddl} 2u {vddl} 2.001u 0)

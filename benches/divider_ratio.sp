@@ -1,6 +1,6 @@
 Lakhv divider ratio with the comparator on TAP, short enough for the mismatch run
 
-.param code=9
+.param code=10
 * LEVEL 10, 1.2 V (30+10)/45
 .param ref=1.066667
 .param t_release=4u

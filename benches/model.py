@@ -27,10 +27,13 @@ NOISE_DECK = BENCHES / "comp_noise.sp"
 
 LOOP_COLUMNS = ("time", "v(vout)", "v(vddl)", "v(pen)")
 
-# the pump bench's load, and the levels that it holds the output at either side of the level
+# the pump bench's load, and the levels that it holds the output at either side of the level.
+# Above 8.0 V the upper point sits only 0.15 V over the level, because the weakest pump (ss,
+# 2.7 V, -40 C) reaches about 9.18 V under 10 uA and cannot be held at 9.4 V for LEVEL 15.
 PUMP_CAPACITANCE = 40e-12
 PUMP_SINK = 10e-6
 HELD_SPAN = 0.4
+HELD_ABOVE_HIGH = 0.15
 HELD_TOLERANCE = 0.1
 SETTLED = 2e-3
 # Above 8.0 V the pump climbs slowly near its open-loop voltage, so it gets longer to rise.
@@ -174,6 +177,12 @@ def start_up(pump, count=len(regulation.START_VOLTS)):
     return points
 
 
+def held_levels(level_v):
+    """The two outputs at which the pump bench holds the pump, below and above the level."""
+    above = HELD_SPAN if level_v <= regulation.TARGET else HELD_ABOVE_HIGH
+    return level_v - HELD_SPAN, level_v + above
+
+
 def block_parameters(runner, corner, vdd, vddl, load, trim_pins, level=regulation.DEFAULT_LEVEL):
     figures = {"level": level, "level_v": regulation.level_volts(level)}
     scale = regulation.tap_scale(level)
@@ -194,14 +203,16 @@ def block_parameters(runner, corner, vdd, vddl, load, trim_pins, level=regulatio
     figures["trip_vout"] = divider["trip_vout"]
     figures["ratio"] = divider["tap_top"] / divider["vout_top"]
 
-    held = (figures["level_v"] - HELD_SPAN, figures["level_v"] + HELD_SPAN)
+    held = held_levels(figures["level_v"])
     counts = crossings_below(held[1])
     crossings = [f"t{count}v5" for count in counts]
     halves = [f"{name}_{half}" for name in ("vlow", "vhigh") for half in ("first", "last")]
     climb = CLIMB if figures["level_v"] <= regulation.TARGET else CLIMB_HIGH
     pump = runner.deck("model_pump", PUMP_DECK,
                        ["ilow", "vlow", "ihigh", "vhigh", "t_release"] + crossings + halves,
-                       {"vheld": f"{figures['level_v']:g}", "tclimb": f"{climb:g}"},
+                       {"vheld": f"{figures['level_v']:g}",
+                        "held_above": f"{held[1] - figures['level_v']:g}",
+                        "held_below": f"{figures['level_v'] - held[0]:g}", "tclimb": f"{climb:g}"},
                        edit=lambda text: pump_deck(text, counts))
     for volts, name in zip(held, ("vlow", "vhigh")):
         if abs(pump[name] - volts) > HELD_TOLERANCE:

@@ -1,4 +1,4 @@
-Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held 0.4 V either side of vheld through 1 kOhm
+Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held above and below vheld through 1 kOhm
 
 .param tramp=1u
 .param tperiod=200n
@@ -8,10 +8,12 @@ Lakhv clock driver and pump: start-up into 40 pF and 10 uA, then held 0.4 V eith
 .param settle_cycles=16
 .param trelease={tedge+(settle_cycles+2)*tperiod+2n}
 
-* Held at vheld + 0.4 V up to tclimb after release, by when even ss_cold has risen to it and
-* settled, then at vheld - 0.4 V from tclimb + 0.5 us. Each window is the last ten cycles of
-* its level. The model bench sets vheld to the level it predicts, and a longer tclimb above 8.0 V.
+* Held at vheld + held_above up to tclimb after release, by when even ss_cold has risen to it and
+* settled, then at vheld - held_below from tclimb + 0.5 us. Each window is the last ten cycles of
+* its level. The model bench sets vheld to the level it predicts, and above 8.0 V a smaller
+* held_above (the weakest pump reaches about 9.18 V under 10 uA) and a longer tclimb.
 .param vheld=8.0
+.param held_above=0.4 held_below=0.4
 .param tclimb=34u
 .param thold={trelease-2n+tclimb}
 .param thigh={thold-2u}
@@ -41,9 +43,9 @@ CLOAD vout 0 40p
 BLOAD vout 0 I = 10u*min(max(v(vout), 0), 1)
 
 * Clamp of 1 kOhm that conducts only above the held level, so the pump rises freely and
-* is then held. The output stays under vheld + 0.5 V, as in a closed loop, so this is no
+* is then held. The output stays under vheld + held_above + 0.1 V, as in a closed loop, so this is no
 * open-loop run.
-VLEVEL level 0 pwl(0 {vheld+0.4} {thold} {vheld+0.4} {thold+0.5u} {vheld-0.4})
+VLEVEL level 0 pwl(0 {vheld+held_above} {thold} {vheld+held_above} {thold+0.5u} {vheld-held_below})
 BCLAMP vout 0 I = max(v(vout) - v(level), 0) / 1k
 
 .save v(vout) v(pen) i(vsense)

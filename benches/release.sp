@@ -20,7 +20,8 @@ Rclk CLKS CLK 100
 Vrstn RSTNS 0 pwl(0 0 {tramp} 0 {tramp+1n} {vddl})
 Rrstn RSTNS RSTN 100
 
-.param rtrim0=1 rtrim1=0 rtrim2=0 rtrim3=1
+* ratio trim chosen at typical, code 10 (RTRIM1 and RTRIM3 to VDD)
+.param rtrim0=0 rtrim1=1 rtrim2=0 rtrim3=1
 Vrt0 RTRIM0 0 {rtrim0*vdd}
 Vrt1 RTRIM1 0 {rtrim1*vdd}
 Vrt2 RTRIM2 0 {rtrim2*vdd}

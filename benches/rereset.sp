@@ -41,9 +41,9 @@ RPEN penin pen 1k
 VEN enin 0 pwl(0 0 {tramp} {vdd})
 REN enin en 1k
 
-* ratio trim chosen at typical
-VRT0 rtrim0 0 pwl(0 0 {tramp} {vdd})
-VRT1 rtrim1 0 0
+* ratio trim chosen at typical, code 10
+VRT0 rtrim0 0 0
+VRT1 rtrim1 0 pwl(0 0 {tramp} {vdd})
 VRT2 rtrim2 0 0
 VRT3 rtrim3 0 pwl(0 0 {tramp} {vdd})
 

@@ -62,8 +62,9 @@ XCT23B TAP CTM23 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 
 * C_bot, 149 stacks of 10 x 10, VSS on met3
 * 149 puts the trip near 7.96 V at LEVEL 10 and trim code 9, with the comparator and its
-* wire on TAP. The regulated mean sits 23 mV above that trip, at 7.981 V at tt, which is
-* 19 mV under 8.0 V: one more unit of the ratio trim would move it up by about 22 mV.
+* wire on TAP. The regulated mean sits 23 mV above that trip, so the typical ratio code is
+* 10, one unit (about 0.28%, 21 mV) higher: trip 7.979 V (divider, tt) and mean 8.003 V
+* (hvgen, tt).
 XCB0A CBM0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCB0B TAP CBM0 sky130_fd_pr__cap_mim_m3_2 w=10 l=10
 XCB1A CBM1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -107,7 +107,7 @@ Pins
    * - RTRIM0 to RTRIM3
      - input
      - VDD or VSS
-     - static ratio trim, code 9 (RTRIM0 and RTRIM3 to VDD) at typical
+     - static ratio trim, code 10 (RTRIM1 and RTRIM3 to VDD) at typical
    * - LEVEL0 to LEVEL3
      - input
      - VDDL

@@ -191,11 +191,12 @@ say extracted.
        divider-only ratio, so a model built on that ratio would miss.
      - model agreement at risk
      - The divider bench reads ``trip_vout`` from CMP on a slow ramp, and the
-       ratio trim was re-centred on the typical mean, now at code 9 (8.003 V
-       at tt in the CI run of 596f5d5). The model bench takes its trip voltage
+       ratio trim was re-centred on the typical mean: code 9 then (8.003 V
+       at tt in the CI run of 596f5d5), code 10 since the divider was scaled
+       for the long hold (row ``vout_mean_typical``). The model bench takes its trip voltage
        the same way, at the trim code that its own search finds, and meets the
        model's 1% row with 0.02 to 0.09% at the four corners in that run.
-     - divider ``trip_vout``; hvgen ``vout_mean`` at tt; model
+     - divider ``trip_vout``; hvgen ``vout_mean_typical`` at tt; model
        ``model_agreement`` at every corner
 
 Review of the drawn pump, the model and the flow

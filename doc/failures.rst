@@ -336,8 +336,12 @@ Typical mean 19 mV under 8.0 V (hvgen, tt, CI)
    C_bot was set so that the divider bench's trip at tt (7.958 V at code 9)
    would sit 35 mV under the mean, as it did with the divider landed before.
    With the scaled divider and REF behind the level string the mean sits only
-   23 mV above the trip, at 7.981 V. The next ratio-trim code (one unit of
-   about 0.28%) should correct it and has not been run yet.
+   23 mV above the trip, at 7.981 V. The typical ratio code is now 10, one
+   unit (about 0.28%) higher: the trip moved 21 mV to 7.979 V (divider, tt)
+   and the mean to 8.003 V (hvgen, tt, both with `signoff sim` on the working
+   tree before the commit that made code 10 typical). The ratio rows keep
+   their upper end at 0.5% over the new design value 0.13370 and their lower
+   end at VREF / 9.0 V.
 
 Controller
 ----------
@@ -464,3 +468,9 @@ Two logs for one drift point (model/characterise.py)
    run a second point in the same folder, so the table run stopped on two logs
    of the divider bench. The drift points now use the crossings' copy of the
    bench (``hold`` in ``benches/crossings.toml``), which has no such row.
+
+Model's upper held point at LEVEL 15 (characterise.py --levels, ss, 2.7 V, -40 C)
+   The pump bench of the model held the output 0.4 V either side of the
+   level. At LEVEL 15 the weakest pump reaches only 9.18 V under 10 uA, so it
+   could not be held at 9.4 V and the level table was not written. Above
+   8.0 V the upper point now sits 0.15 V over the level.

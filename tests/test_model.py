@@ -279,6 +279,12 @@ def test_bench_without_its_environment_fails(monkeypatch):
     assert bench.main(["--point"]) == 1
 
 
+@pytest.mark.parametrize("level, low, high", [(0, 5.6, 6.4), (10, 7.6, 8.4), (11, 7.8, 8.35),
+                                              (15, 8.6, 9.15)])
+def test_held_levels_narrow_above_8v(level, low, high):
+    assert bench.held_levels(regulation.level_volts(level)) == pytest.approx((low, high))
+
+
 def test_start_up_currents_from_crossing_times():
     pump = {"t_release": 1e-6, "t0v5": 2e-6, "t1v5": 4e-6}
     pump.update({f"t{k}v5": 4e-6 + (k - 1) * 1e-6 for k in range(2, 8)})
