@@ -6,7 +6,7 @@ high supply. The specification's ranges also allow the crossings below, so each
 block's shortest bench was run once at each of them with ``make crossings``
 (``signoff sim benches/crossings.toml``), outside CI. The pump is the extracted
 layout, every other block the schematic. The divider, comp_delay and
-bias_start figures are from a later run at the typical ratio code 9, with the
+bias_start figures are from a later run at the typical ratio code 9 (now 10; not rerun), with the
 comparator's trim units at 2 x 16 um (``signoff sim benches/crossings.toml
 divider comp_delay bias_start``). The others are from the first run, before
 those two changes, which do not reach the clock driver or the pump, and with
@@ -110,9 +110,11 @@ hold of milliseconds. The hold length is the deck parameter ``thold``, and
 the middle and the end of the hold, with gmin at 1e-15 S. Drift figures are
 referred to VOUT through the ratio.
 
-The figures below are from commit 6e31f3f with the divider and comparator as
-schematics. Each run took about 13 CPU minutes on one core (570k and 550k time
-points).
+The figures below are from commit bf24b93 (typical ratio
+code 10) with the divider and comparator as schematics, run as ``make hold``
+does (``signoff sim benches/crossings.toml hold ... --at thold=2m``). Each run
+took about 11 minutes on one core. At code 9 (commit 6e31f3f) the same runs
+gave -10.95 and -15.06 mV/ms.
 
 .. list-table::
    :header-rows: 1
@@ -121,26 +123,28 @@ points).
      - ss, 125 C, 2.7 V (ss_hot)
      - ff, 125 C, 2.7 V
    * - drift at VOUT over the 2 ms
-     - -21.9 mV
-     - -30.1 mV
+     - -21.8 mV
+     - -30.0 mV
    * - drift rate over the whole hold
-     - -10.95 mV/ms
-     - -15.06 mV/ms
+     - -10.92 mV/ms
+     - -15.00 mV/ms
    * - drift rate, first and second millisecond
-     - -10.96, -10.95 mV/ms
-     - -15.06, -15.06 mV/ms
+     - -10.93, -10.92 mV/ms
+     - -15.01, -15.00 mV/ms
    * - hold error at VOUT at the end (injection and drift)
-     - -21.7 mV
-     - -30.3 mV
-   * - trip point (code 9)
-     - 7.951 V
-     - 7.967 V
+     - -21.6 mV
+     - -30.2 mV
+   * - trip point (code 10)
+     - 7.974 V
+     - 7.987 V
 
-The two halves agree to 0.1% at ss_hot and to every printed digit at the fast
-crossing, so the leakage does not change as TAP moves by a few mV and the
-drift can be scaled to longer holds. The longest hold within 2% (160 mV) is
-160 mV, less the regulated mean's own offset from 8.0 V, divided by 15.06
-mV/ms at the fast crossing. For a mean at exactly 8.0 V that is 10.6 ms. The
+The two halves agree to 0.1% at both points, so the leakage does not change as
+TAP moves by a few mV and the drift can be scaled to longer holds. The longest
+hold within 2% (160 mV) at 8.0 V is 160 mV, less the regulated mean's own
+offset from 8.0 V, divided by 15.0 mV/ms at the fast crossing. For a mean at
+exactly 8.0 V that is 10.7 ms. At 6.0 V the band is 120 mV and the mean sits
+35 to 57 mV over the level at 125 C (model), so the same drift leaves the band
+after 4.4 ms at worst (``model/sweeps.py``; listed in ``signoff/pending``). The
 divider rows of the table above, and the 1.2 ms drawn from them, came before
 the divider was scaled to 24 C_top stacks with its T reset switch.
 

@@ -221,9 +221,13 @@ in the settle phase and in run, and held during the search, so the offset is
 trimmed at the tap selected at release. After every pass the controller
 ignores the comparator for 16 cycles (3.2 us) while REF settles, and READY is
 low until the first settled decision above the new level that follows one
-below it. A lowered level is reached through a small sink on VOUT (3.4 uA at
-ss_hot to 17.8 uA at ff_cold), which the controller enables after the blank
-while the settled decisions say above and disables at the first one below.
+below it and the discharge's end. A lowered level is reached through a small
+sink on VOUT (3.4 uA at ss_hot to 17.8 uA at ff_cold), which the controller
+enables after the blank while the settled decisions say above, up to the
+fourth settled decision below. The pump's first restarts after a lower carry
+the charge of the higher level, and with no load only the sink takes it off.
+With no load a lowered level ends between its trip point and one pump step
+(about 0.19 V) above it.
 
 .. list-table::
    :header-rows: 1

@@ -372,6 +372,18 @@ Level reference too slow for the controller's blank (level_string, ss_hot)
    switch tree twice as wide changed it by 2%. The filter is now about 1 pF,
    for 2.75 us at ss_hot.
 
+Output left at 8.27 V after a lower with no load (levels --at load=0)
+   The discharge was cleared at the first settled decision below the new
+   level. After 9.0 to 8.0 V with no load the pump's first restart put the
+   output back up by 0.30 V (its stages still held the charge of 9.0 V), and
+   with nothing to draw it down VOUT stayed at 8.27 V at ss_hot and 8.20 V at
+   ff_cold, outside 2%. The discharge now stays armed up to the fourth settled
+   "below", and READY waits for it: the fall reaches 8.131 V (ss_hot) and
+   8.074 V (ff_cold) in 27.0 and 7.3 us with no load. Each later restart adds
+   one pump step of about 0.19 V at no load, so a lower with no load ends
+   between the trip point and one step above it. The Icarus bench's loop now
+   keeps the pump's stored charge, and the earlier controller fails it.
+
 Whole generator
 ---------------
 
@@ -474,3 +486,14 @@ Model's upper held point at LEVEL 15 (characterise.py --levels, ss, 2.7 V, -40 C
    level. At LEVEL 15 the weakest pump reaches only 9.18 V under 10 uA, so it
    could not be held at 9.4 V and the level table was not written. Above
    8.0 V the upper point now sits 0.15 V over the level.
+
+Hold at 6.0 V under 5 ms at ff, 125 C (model/sweeps.py)
+   With the per-level table made, the model puts the mean at 6.0 V 35 to
+   57 mV over the level at 125 C: the pump is stronger against 6.0 V than
+   against 8.0 V, so each burst overshoots further and the ripple is 0.26 to
+   0.30 V. The 2% band is only 120 mV there, and the output rises at up to
+   15.1 mV/ms in the hold, so it leaves the band after 4.42 ms at ff, 3.6 V
+   (4.97 ms at ff, 2.7 V). Moving the typical ratio code from 9 to 10 raised
+   the 6.0 V mean by about 16 mV as well. Not fixed yet, and listed in
+   signoff/pending; a smaller drift or a smaller ripple at the low levels
+   would fix it.

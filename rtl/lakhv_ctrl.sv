@@ -120,28 +120,38 @@ module lakhv_ctrl (
 
   // READY rises at the first settled "above" after a "below", and falls with every new code.
   // The discharge is armed by every pass in run and drives only while settled decisions say
-  // "above". On a raise the first settled decision is normally "below", so it never drives;
-  // a one-code raise can be pumped within the blank, and then only its overshoot is discharged.
-  logic below_seen, dis_armed;
+  // "above". It stays armed up to the fourth settled "below": after a lower the pump's stages
+  // still hold the charge of the higher level, so its first restarts overshoot (to 8.27 V after
+  // 9.0 to 8.0 V at ss_hot with no load), and without a load only the discharge brings VOUT
+  // back. On a raise the first settled decisions are normally "below", so it never drives; a
+  // one-code raise can be pumped within the blank, and then only its overshoot is discharged.
+  localparam int DIS_BELOWS = 4;
+  logic       below_seen, dis_armed;
+  logic [1:0] belows;
 
   always_ff @(posedge clk or negedge core_rstn) begin
     if (!core_rstn) begin
       ready      <= 1'b0;
       below_seen <= 1'b0;
       dis_armed  <= 1'b0;
+      belows     <= '0;
       dis        <= 1'b0;
     end else if (pass) begin
       ready      <= 1'b0;
       below_seen <= 1'b0;
       dis_armed  <= cycle >= 6'(RUN_START);
+      belows     <= '0;
       dis        <= 1'b0;
     end else if (settled) begin
       if (!cmp) begin
         below_seen <= 1'b1;
-        dis_armed  <= 1'b0;
         dis        <= 1'b0;
+        if (dis_armed) begin
+          belows <= belows + 2'd1;
+          if (belows == 2'(DIS_BELOWS - 1)) dis_armed <= 1'b0;
+        end
       end else begin
-        if (below_seen) ready <= 1'b1;
+        if (below_seen && !dis_armed) ready <= 1'b1;
         dis <= dis_armed;
       end
     end

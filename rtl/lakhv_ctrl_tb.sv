@@ -37,9 +37,13 @@ module lakhv_ctrl_tb;
 
   // Loop model for the level tests: the pump adds 40 mV a cycle while the comparator says
   // "below", the discharge takes 15 mV a cycle, and REF follows the code with a time constant
-  // of 2.7 cycles. Trip points are 6.0 V + 0.2 V a code, and TAP is VOUT / 7.5 less REF.
+  // of 2.7 cycles. Trip points are 6.0 V + 0.2 V a code, and TAP is VOUT / 7.5 less REF. There
+  // is no load. The pump's stages keep the charge of the VOUT at which it last ran, so a cycle
+  // after a lower adds a fifth of the difference as well (the transistors overshoot to 8.27 V
+  // after 9.0 to 8.0 V at ss_hot with no load).
   bit  loop_mode = 1'b0;
   real vout_mv = 0.0;
+  real stage_mv = 0.0;
   real ref_code = 10.0;
 
   function automatic real trip_mv(input real code);
@@ -48,7 +52,10 @@ module lakhv_ctrl_tb;
 
   always @(posedge clk) begin
     if (loop_mode) begin
-      if (!cmp && pen) vout_mv = vout_mv + 40.0;
+      if (!cmp && pen) begin
+        vout_mv = vout_mv + 40.0 + (stage_mv > vout_mv ? 0.2 * (stage_mv - vout_mv) : 0.0);
+        stage_mv = vout_mv;
+      end
       if (dis)         vout_mv = vout_mv - 15.0;
       ref_code = ref_code + (real'(level) - ref_code) * 0.31;
       tap_mv = (vout_mv - trip_mv(ref_code)) / 7.5;
@@ -328,6 +335,7 @@ module lakhv_ctrl_tb;
   task automatic level_run();
     power_up(0.0, 1.2, 5'd16, "level run start");
     vout_mv = trip_mv(10.0) + 10.0;
+    stage_mv = vout_mv;
     ref_code = 10.0;
     loop_mode = 1'b1;
     repeat (30) @(posedge clk);
