@@ -148,6 +148,49 @@ after 4.4 ms at worst (``model/sweeps.py``; listed in ``signoff/pending``). The
 divider rows of the table above, and the 1.2 ms drawn from them, came before
 the divider was scaled to 24 C_top stacks with its T reset switch.
 
+Level fall with no load
+-----------------------
+
+A lowered level must be reached with no load on VOUT too, where only the
+controller's discharge sink takes charge off the output. The levels bench was
+run with ``--at load=0`` (40 pF alone) at ss_hot, where the sink is weakest
+(3.4 uA), and at ff_cold (``signoff sim signoff/lakhv.toml levels --corner
+ss_hot --at load=0``, and the same at ff_cold, on the tree of commit 88ff932,
+controller co-simulated, extracted pump and schematic blocks, outside CI;
+8.3 and 9.2 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench levels, no load)
+     - ss_hot
+     - ff_cold
+   * - fall from 9.0 V until within 2% of 8.0 V
+     - 27.0 us
+     - 7.3 us
+   * - mean over the 20 us hold at 8.0 V
+     - 8.131 V
+     - 8.074 V
+   * - peak at 8.0 V, from the first entry into the band
+     - 8.295 V
+     - 8.212 V
+   * - READY after the change to 8.0 V
+     - 27.15 us
+     - 9.75 us
+   * - mean at 6.0 V and at 9.0 V
+     - 6.001 V, 9.011 V
+     - 6.030 V, 9.001 V
+   * - rise from 6.0 V until within 2% of 9.0 V
+     - 6.15 us
+     - 5.75 us
+
+Every row of the bench is met in both runs except the start-up's p+ forward
+bias (0.86 and 1.10 V, as in CI). With no load the output stays where the last
+pump cycle leaves it, between the trip point and one pump step (about 0.19 V)
+above it, so the 8.0 V mean is 131 mV high at ss_hot. Before the controller
+kept the discharge armed up to the fourth decision below, the same runs ended
+at 8.27 V (ss_hot) and 8.20 V (ff_cold), outside 2% (``doc/failures.rst``).
+
 PEN at release
 --------------
 

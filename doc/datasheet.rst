@@ -30,7 +30,7 @@ Where the figures come from
 ---------------------------
 
 Unless a row says otherwise, a figure is from the whole sign-off run of
-``.ci/run`` on commit 8dddcc9 (``make test``), at the four corners of the
+``.ci/run`` on commit 88ff932 (``make test``), at the four corners of the
 specification. Rows of the pump alone (open loop, pump current, its line and
 VCLK) come from the CI run of commit 12864da, whose pump and clock driver did
 not change:
@@ -240,22 +240,22 @@ With no load a lowered level ends between its trip point and one pump step
      - Peak
    * - 0
      - 6.0 V
-     - 6.028 V
-     - 6.025 V
-     - 0.252 to 0.303 V
-     - 6.171 V
+     - 6.043 V
+     - 6.041 V
+     - 0.250 to 0.302 V
+     - 6.189 V
    * - 15
      - 9.0 V
-     - 8.946 V
-     - 8.966 V
-     - 0.185 to 0.193 V
-     - 9.064 V
+     - 8.971 V
+     - 8.997 V
+     - 0.167 to 0.193 V
+     - 9.085 V
    * - 10
      - 8.0 V
-     - 7.977 V
      - 7.991 V
-     - 0.214 to 0.215 V
-     - 8.242 V
+     - 8.011 V
+     - 0.196 to 0.230 V
+     - 8.262 V
 
 .. list-table::
    :header-rows: 1
@@ -265,30 +265,40 @@ With no load a lowered level ends between its trip point and one pump step
      - ff_cold
      - Limit
    * - 6.0 to 9.0 V, until within 2% of 9.0 V
-     - 8.75 us
+     - 7.95 us
      - 7.35 us
      - at most 40 us
    * - 9.0 to 8.0 V, until within 2% of 8.0 V, 10 uA load
-     - 5.30 us
-     - 4.75 us
+     - 5.33 us
+     - 6.55 us
+     - at most 40 us
+   * - 9.0 to 8.0 V, until within 2% of 8.0 V, no load
+     - 27.0 us
+     - 7.3 us
      - at most 40 us
    * - READY after the change to 9.0 V
-     - 8.15 us
+     - 8.35 us
      - 7.95 us
      - 
-   * - READY after the change to 8.0 V
-     - 5.15 us
-     - 4.95 us
+   * - READY after the change to 8.0 V, 10 uA load
+     - 7.95 us
+     - 6.75 us
      - 
 
 Both tables are from the levels bench (release at LEVEL 0, LEVEL 15 40 us
 after release, LEVEL 10 60 us later, 20 us holds, 40 pF and 10 uA, controller
 co-simulated, extracted pump and schematic blocks), the CI run of commit
-8dddcc9. The peak of a lowered level counts from the output's first entry
-into its 2% band. The first pump cycle after a fall carries the charge stored
-for the higher level, which gives the 8.24 V peak at 8.0 V. With the output
-held at 9.0 V at ff_cold the extracted pump's top node reaches 9.52 V and a
-stage-5 MIM 4.04 V (pump_load with ``--at vhold=9.0 --at vstep=0``).
+88ff932, except the no-load fall, which is the same bench with ``--at load=0``
+on the tree of that commit, outside CI (``doc/crossings.rst``; the mean at
+8.0 V is then 8.131 V at ss_hot and 8.074 V at ff_cold). The peak of a lowered
+level counts from the output's first entry into its 2% band. The first pump
+cycle after a fall carries the charge stored for the higher level, which gives
+the 8.26 V peak at 8.0 V. With the output held at 9.0 V at ff_cold the
+extracted pump's top node reaches 9.52 V and a stage-5 MIM 4.04 V (pump_load
+with ``--at vhold=9.0 --at vstep=0``).
+
+.. image:: levels.png
+   :alt: VOUT and READY over the level schedule at ss_hot and ff_cold
 
 Electrical characteristics
 --------------------------
@@ -306,33 +316,33 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - Limit
      - Source
    * - Mean output over the 20 us hold
-     - 7.955 V (ss_cold)
-     - 7.981 V
-     - 7.991 V (ff_cold)
+     - 7.976 V (ss_cold)
+     - 8.003 V
+     - 8.009 V (ff_cold)
      - 7.84 to 8.16 V
      - schematic, extracted pump
    * - Ripple, peak to peak
-     - 0.207 V (ss_cold)
+     - 0.195 V (ff_cold)
      - 0.223 V
-     - 0.223 V (tt)
+     - 0.230 V (ss_hot)
      - at most 0.4 V
      - schematic, extracted pump
    * - Highest output, first overshoot included
-     - 8.073 V (ss_cold)
-     - 8.096 V
-     - 8.097 V (ff_cold)
+     - 8.096 V (ss_cold)
+     - 8.117 V
+     - 8.117 V (tt)
      - at most 8.6 V
      - schematic, extracted pump
    * - Rise from release to 98% of the mean
      - 13.1 us (ss_hot)
      - 18.1 us
-     - 27.7 us (ss_cold)
+     - 27.9 us (ss_cold)
      - at most 40 us at ss_hot
      - schematic, extracted pump
    * - Supply current from VDD in regulation
-     - 109.0 uA (tt)
-     - 109.0 uA
-     - 109.7 uA (ss_cold)
+     - 108.7 uA (tt)
+     - 108.7 uA
+     - 112.2 uA (ss_hot)
      - at most 220 uA at tt
      - schematic, extracted pump
    * - Supply current from VDDL in regulation
@@ -401,28 +411,28 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - 2.06 V
      - at most 2.75 V
      - clkdrv, schematic
-   * - Divider ratio, code 9
-     - 0.15031 (ff_cold)
-     - 0.15060
-     - 0.15086 (ss_cold)
-     - 0.14985 to 0.15135
+   * - Divider ratio, code 10
+     - 0.13357 (ff_cold)
+     - 0.13369
+     - 0.13381 (ss_cold)
+     - 0.13333 to 0.13437
      - divider, schematic
-   * - Trip point of VOUT at LEVEL 10, comparator on TAP, code 9
-     - 7.938 V (ss_hot)
-     - 7.948 V
-     - 7.960 V (ff_cold)
+   * - Trip point of VOUT at LEVEL 10, comparator on TAP, code 10
+     - 7.960 V (ss_hot)
+     - 7.970 V
+     - 7.980 V (ff_cold)
      - 
      - model bench, schematic
    * - Divider hold error (injection and drift, 57 us)
-     - -1.01 mV (ff, 2.7 V, 125 C)
+     - -1.00 mV (ff, 2.7 V, 125 C)
      - -0.41 mV
      - +0.36 mV (ss_cold)
      - within 10 mV
      - divider, schematic
    * - Model against the transistors' mean
-     - 0.03% (ss_cold)
-     - 0.07%
-     - 0.08% (ss_hot)
+     - 0.06% (ss_hot)
+     - 0.08%
+     - 0.11% (ff_cold)
      - at most 1%
      - model bench, model and schematic
 
@@ -453,7 +463,7 @@ pump benches, at every corner. The figures are the worst of the CI run.
      - 4.17 V (ff_cold)
    * - n+ diffusion or n-well above the substrate
      - 11 V
-     - 8.69 V
+     - 8.70 V
      - 10.82 V (ff_cold)
    * - MIM capacitor
      - 5.0 V
@@ -498,15 +508,16 @@ Typical curves
 .. image:: lakhv_pump_layout.png
    :alt: layout of the pump
 
-``doc/plots.py`` makes the first three from the sign-off run of ``.ci/run`` on
-commit 12864da (``build/signoff/lakhv/spec``), the sweeps and the yield from
-the model (``python3 model/sweeps.py``, on the parameter table that
-``model/characterise.py`` made from the block benches of commit 12864da), and
-``layout/plot_layout.py`` the layout. Over the table (tt, ss and ff, 2.7 to
-3.6 V, -40 to 125 C) the model's mean stays within 7.965 to 8.026 V, and every
-one of its 1000-sample yield runs (seed 20261223, offset, ratio and
-comparator noise drawn, the noise an estimate from .noise) keeps all samples
-within 8.0 V +-2%. The sweeps scatter by a few millivolts from one point to
+``doc/plots.py`` makes the first three and the level schedule (``levels.png``,
+in the section on the levels) from the sign-off run of ``.ci/run`` on commit
+88ff932 (``build/signoff/lakhv/spec``), the sweeps and the yield from the model
+(``python3 model/sweeps.py``, on the parameter table that
+``model/characterise.py`` made from the block benches at ratio code 10,
+committed in bf24b93), and ``layout/plot_layout.py`` the layout. Over the table
+(tt, ss and ff, 2.7 to 3.6 V, -40 to 125 C) the model's mean at 8.0 V stays
+within 7.982 to 8.018 V, and every one of its 1000-sample yield runs at 6.0,
+8.0 and 9.0 V (seed 20261223, offset, ratio and comparator noise drawn, the
+noise an estimate from .noise) keeps all samples within 2%. The sweeps scatter by a few millivolts from one point to
 the next because the mean over a 20 us hold depends on where the bursts fall. The pump current is the model bench's held points (7.6 and 8.4 V)
 and its start-up points, with every cycle running.
 
@@ -515,7 +526,7 @@ Application notes
 
 An EEPROM program or erase pulse can start once READY is high, which is at the
 first decision above the trip point, which comes with the rise: the rise to
-98% of the mean takes at most 25.9 us after release (ss_cold).
+98% of the mean takes at most 27.9 us after release (ss_cold).
 The figures above are for the hold from 40 us to 60 us after release. Keep the load within 40 pF and 10 uA. A larger capacitance lowers the
 ripple and slows the rise, and a larger current lowers the mean by about one
 droop (I / (5 MHz x C_L)) more than the budget allows.
@@ -527,7 +538,7 @@ comparator's input, a dummy with no junction of its own, a T reset switch
 whose middle node follows REF in the hold) and C_top was scaled to 24 stacks.
 The divider bench with the comparator on TAP, read with ``gmin=1e-15``, gives
 these drifts at VOUT over a 2 ms hold (``make hold``, schematic, commit
-6e31f3f, ``doc/crossings.rst``):
+bf24b93, ratio code 10, ``doc/crossings.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -536,28 +547,33 @@ these drifts at VOUT over a 2 ms hold (``make hold``, schematic, commit
      - Drift
      - First and second ms
    * - ss, 2.7 V, 125 C
-     - -10.95 mV/ms
-     - -10.96 and -10.95 mV/ms
+     - -10.92 mV/ms
+     - -10.93 and -10.92 mV/ms
    * - ff, 2.7 V, 125 C, VDDL 1.6 V
-     - -15.06 mV/ms
-     - -15.06 and -15.06 mV/ms
+     - -15.00 mV/ms
+     - -15.01 and -15.00 mV/ms
 
 A falling TAP reads the output low, so the regulated output rises at that
-rate, and 5 ms adds at most 75 mV. The drift is linear, so the longest hold
-within 2% of the level is (2% of the level less the mean's error) over the
-drift. From the model's means at 125 C and the divider's drifts it is at least
-10.9 ms at 8.0 V, 8.2 ms at 6.0 V, where the band is 120 mV, and 14.0 ms at
-9.0 V, each worst at ff and 3.6 V (``model/sweeps.py`` on the table made on
-commit a8a5c5a). A longer pulse must restart the generator through RSTN, which takes
+rate, and 5 ms adds at most 76 mV (15.1 mV/ms at ff, 3.6 V, 125 C in the
+model's drift table). The drift is linear, so the longest hold within 2% of
+the level is (2% of the level less the mean's error) over the drift. From the
+model's means at 125 C and the divider's drifts it is at least 9.5 ms at
+8.0 V and 12.2 ms at 9.0 V, but only 4.4 ms at 6.0 V, where the band is 120 mV
+and the mean sits 35 to 57 mV over the level; each is worst at ff and 3.6 V
+(``model/sweeps.py`` on the tables at ratio code 10). A 6.0 V pulse of 5 ms
+at 125 C is therefore not held within 2% at fast process; it is listed as
+unmet. A longer pulse must restart the generator through RSTN, which takes
 44 cycles of calibration and a new rise.
 
 Known limits
 ------------
 
 At 9.0 V the pump has little to spare at ss, 2.7 V and -40 C: it gives about
-12 uA into 9.0 V there against the 10 uA load (model_point on the merged
-generator of commit 7cc0576, 19.4 uA at 8.57 V and 9.3 uA at 9.18 V), so a heavier load will not
-reach LEVEL 15 at that corner. The levels bench runs at ss_hot and ff_cold
+13 uA into 9.0 V there against the 10 uA load (its line from
+``model/characterise.py --levels``: Voc 9.85 V, Rout 66.0 kOhm), so a heavier
+load will not reach LEVEL 15 at that corner. With no load a lowered level
+settles between its trip point and one pump step above it (8.131 V at 8.0 V,
+ss_hot). The levels bench runs at ss_hot and ff_cold
 only.
 
 

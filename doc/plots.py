@@ -91,6 +91,30 @@ def offsets(spec, source, output):
     figure.savefig(output, dpi=100)
 
 
+def levels(spec, source, output):
+    """VOUT and READY over the level schedule: LEVEL 0 from release, then 15, then 10."""
+    figure, (vout, ready) = plt.subplots(2, 1, figsize=(9, 4.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [4, 1]})
+    for corner in ("ss_hot", "ff_cold"):
+        waves = hvgen_post.read_waveforms(spec / "levels" / corner / "levels.txt",
+                                          ("time", "v(vout)", "v(ready)", "v(vddl)"))
+        time = waves["time"] * 1e6
+        vout.plot(time, waves["v(vout)"], lw=0.8, label=corner)
+        ready.plot(time, waves["v(ready)"] / waves["v(vddl)"].max(), lw=0.8, label=corner)
+    for volts in (6.0, 8.0, 9.0):
+        vout.axhspan(volts * 0.98, volts * 1.02, color="0.85", zorder=0)
+    vout.set_ylabel("VOUT (V)")
+    ready.set_ylabel("READY")
+    ready.set_xlabel("time (us)")
+    for axis in (vout, ready):
+        axis.grid(alpha=0.3)
+    vout.legend(loc="lower right", fontsize=8)
+    figure.suptitle(f"Level schedule 6.0, 9.0, 8.0 V (2% bands shaded), 40 pF and 10 uA, schematic "
+                    f"with extracted pump ({source})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def read_rows(path):
     if not path.is_file():
         raise SystemExit(f"plots.py: {path} is missing; run python3 model/sweeps.py")
@@ -153,6 +177,7 @@ def main():
     startup(args.spec, args.source, args.out / "startup.png")
     pump_current(args.spec, args.source, args.out / "pump_current.png")
     offsets(args.spec, args.source, args.out / "offset.png")
+    levels(args.spec, args.source, args.out / "levels.png")
     sweeps(args.model, args.out / "sweeps.png")
     yield_histogram(args.out / "yield.png")
 

@@ -16,49 +16,50 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 8dddcc9 (`build/signoff/lakhv/spec/values.csv` and each bench's log), unless a row names another run. The pump is the extracted layout in every run (capacitance only). The comparator, divider, level block and clock driver are schematics, and the controller is its synthesised gate netlist co-simulated in Icarus at every corner. With the controller as the kit's transistors the whole generator at tt gives a mean of 7.980 V, ripple 0.223 V and rise 18.1 us (the same bench in the CI run of 4874b6f, 58.4 CPU minutes; `make typ_transistors`). Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 88ff932 (`build/signoff/lakhv/spec/values.csv` and each bench's log), unless a row names another run. The pump is the extracted layout in every run (capacitance only). The comparator, divider, level block and clock driver are schematics, and the controller is its synthesised gate netlist co-simulated in Icarus at every corner. With the controller as the kit's transistors the whole generator at tt gives a mean of 8.002 V, ripple 0.223 V and rise 18.1 us (`make typ_transistors` on the tree of commit 88ff932, outside CI, 55.2 CPU minutes; it exits 1 on the listed p+ forward bias row, 1.005 V, as the co-simulated run does). Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
-| Row of the specification | Limit | Result | Where | From, every row in the CI run of 8dddcc9 |
+| Row of the specification | Limit | Result | Where | From, every row in the CI run of 88ff932 |
 |---|---|---|---|---|
 | Whole generator resets, calibrates, pumps and holds | works = 1 | 1 at every corner | all | schematic, extracted pump |
-| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.955 to 7.991 V (7.981 V at tt) | ss_cold to ff_cold | schematic, extracted pump |
-| Output ripple over the hold, peak to peak | at most 0.4 V | 0.207 to 0.223 V | worst tt | schematic, extracted pump |
-| Highest output, first overshoot included | at most 8.6 V | 8.097 V | ff_cold | schematic, extracted pump |
+| Mean output over the hold, after trim, 40 pF and 10 uA | 7.84 to 8.16 V | 7.976 to 8.009 V (8.003 V at tt) | ss_cold to ff_cold | schematic, extracted pump |
+| Our own row: typical mean within half a ratio-trim step (ratio code 10) | 7.989 to 8.011 V | 8.003 V | tt | schematic, extracted pump |
+| Output ripple over the hold, peak to peak | at most 0.4 V | 0.195 to 0.230 V | worst ss_hot | schematic, extracted pump |
+| Highest output, first overshoot included | at most 8.6 V | 8.117 V | tt | schematic, extracted pump |
 | Rise from release to within 2% of the mean | at most 40 us | 13.1 us | ss_hot | schematic, extracted pump |
-| Supply current in regulation | at most 220 uA | 109.0 uA | tt | schematic, extracted pump |
+| Supply current in regulation | at most 220 uA | 108.7 uA | tt | schematic, extracted pump |
 | Comparator offset after trim, 30 samples a corner | at most 2 mV | 1.08 mV | worst of 120 | schematic |
 | Comparator offset before trim (printed) | | up to 5.35 mV | ss_hot | schematic |
 | Pump open loop under 10 uA | at least 9.5 V | 9.860 V, top node 10.30 V | ss_hot | extracted |
 | Our own rows, open loop with the comparator stuck low: top node at most 11 V, every MIM at most 5.0 V | | 10.82 V, 4.67 V (VOUT 10.37 V) | ff_cold | extracted |
 | Pump current into 8.0 V (stretch) | at least 25 uA | 32.6 uA | ss_hot | extracted |
 | Bias start-up | at most 5 us | 0.07 us | worst | schematic |
-| Model against transistors | at most 1% | 0.03 to 0.08% | every corner | model, schematic and extracted pump |
+| Model against transistors | at most 1% | 0.06 to 0.11% | every corner | model, schematic and extracted pump |
 | Controller bench and reset test in Icarus | 0 failures, 0 unknown | 0, 0 | | RTL |
 | OpenROAD flow of the controller: violations | 0 | 0 | sky130hd | routed layout |
-| Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.12 ns, 0.191 ns | | routed, extracted |
-| Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.63 ns, 0.097 ns | | routed, extracted |
+| Setup and hold slack, slow (ss_100C_1v60), 5% derate | at least 0 | 9.09 ns, 0.214 ns | | routed, extracted |
+| Setup and hold slack, fast (ff_n40C_1v95), 5% derate | at least 0 | 9.62 ns, 0.109 ns | | routed, extracted |
 
-The trim step over 30 samples has a mean of 0.86 to 0.90 mV and a sigma of 0.06 to 0.13 mV at the four corners in the CI run of 8dddcc9, where the comparator is trimmed with REF behind the level string's 270 kOhm, so its mean plus 4.5 sigma is 1.16 to 1.49 mV (worst at ss_cold), within 1.5 mV at every corner but with little room (1.15 to 1.30 mV in the CI run of 12864da, before the level string). A longer run of 100 samples at ss_cold (`signoff sim signoff/lakhv.toml trim --corner ss_cold --samples 100` on commit 12864da, schematic) gives a mean of 0.906 mV and a sigma of 0.124 mV, so 1.47 mV, still within 1.5 mV but with less room than CI's 30 samples show (1.30 mV at ss_cold in the CI run above, 1.31 mV in that of 596f5d5; the review of commit f35f875 gave 1.46 mV over 100 samples). Its largest step is 1.26 mV and its largest residual offset 1.12 mV. The drawn pump (`doc/lakhv_pump_layout.png`) is 73,928 um2, with zero DRC errors, an LVS match and no capm.10 marker. A p+ junction of the extracted pump reaches 0.86 (ss_hot) to 1.07 V (ff_cold) forward during the start-up of the whole generator (CI run above) and 0.48 V (ff_cold) to 0.58 V (ss_hot) with the output held at 8.0 V (n5 over the well of XMO and XWO; pump_load from 30 to 40 us, `signoff sim` on commit 12864da), which is listed in `signoff/pending` after four recorded attempts (`doc/failures.rst`). The schematic pump moves 0.80 pC (ss_cold) to 25.1 pC (tt) into its wells in the first 30 us (pump_load with `--at well_probes=1` on commit 12864da, outside CI); the extracted pump's junction currents cannot be read. The re-reset bench (`doc/crossings.rst`) empties every stage node to under 0.3 mV before the next release. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
+The trim step over 30 samples has a mean of 0.86 to 0.90 mV and a sigma of 0.06 to 0.13 mV at the four corners in the CI run of 88ff932, where the comparator is trimmed with REF behind the level string's 270 kOhm, so its mean plus 4.5 sigma is 1.16 to 1.49 mV (worst at ss_cold), within 1.5 mV at every corner but with little room (1.15 to 1.30 mV in the CI run of 12864da, before the level string). A longer run of 100 samples at ss_cold (`signoff sim signoff/lakhv.toml trim --corner ss_cold --samples 100` on commit 12864da, schematic) gives a mean of 0.906 mV and a sigma of 0.124 mV, so 1.47 mV, still within 1.5 mV but with less room than CI's 30 samples show (1.30 mV at ss_cold in the CI run above, 1.31 mV in that of 596f5d5; the review of commit f35f875 gave 1.46 mV over 100 samples). Its largest step is 1.26 mV and its largest residual offset 1.12 mV. The drawn pump (`doc/lakhv_pump_layout.png`) is 73,928 um2, with zero DRC errors, an LVS match and no capm.10 marker. A p+ junction of the extracted pump reaches 0.86 (ss_hot) to 1.07 V (ff_cold) forward during the start-up of the whole generator (CI run above) and 0.48 V (ff_cold) to 0.58 V (ss_hot) with the output held at 8.0 V (n5 over the well of XMO and XWO; pump_load from 30 to 40 us, `signoff sim` on commit 12864da), which is listed in `signoff/pending` after four recorded attempts (`doc/failures.rst`). The schematic pump moves 0.80 pC (ss_cold) to 25.1 pC (tt) into its wells in the first 30 us (pump_load with `--at well_probes=1` on commit 12864da, outside CI); the extracted pump's junction currents cannot be read. The re-reset bench (`doc/crossings.rst`) empties every stage node to under 0.3 mV before the next release. Crossings of the ranges are in `doc/crossings.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ![Layout of the pump](doc/lakhv_pump_layout.png)
 
 ### Levels
 
-LEVEL[3:0] sets the output to 6.0 V + 0.2 V x LEVEL. The level bench calibrates once at LEVEL 0, releases to 6.0 V, then moves to LEVEL 15 and to LEVEL 10, with 40 us to settle and a 20 us hold at each, under 40 pF and 10 uA with the controller co-simulated (CI run of 8dddcc9, extracted pump, schematic blocks).
+LEVEL[3:0] sets the output to 6.0 V + 0.2 V x LEVEL. The level bench calibrates once at LEVEL 0, releases to 6.0 V, then moves to LEVEL 15 and to LEVEL 10, with 40 us to settle and a 20 us hold at each, under 40 pF and 10 uA with the controller co-simulated (CI run of 88ff932, extracted pump, schematic blocks).
 
 | Level | Limit of the mean | Mean, ss_hot | Mean, ff_cold | Ripple | Peak (limit) |
 |---|---|---|---|---|---|
-| 6.0 V (LEVEL 0) | 5.88 to 6.12 V | 6.028 V | 6.025 V | 0.252 to 0.303 V | 6.171 V (6.45 V) |
-| 9.0 V (LEVEL 15) | 8.82 to 9.18 V | 8.946 V | 8.966 V | 0.185 to 0.193 V | 9.064 V (9.675 V) |
-| 8.0 V (LEVEL 10) | 7.84 to 8.16 V | 7.977 V | 7.991 V | 0.214 to 0.215 V | 8.242 V (8.6 V) |
+| 6.0 V (LEVEL 0) | 5.88 to 6.12 V | 6.043 V | 6.041 V | 0.250 to 0.302 V | 6.189 V (6.45 V) |
+| 9.0 V (LEVEL 15) | 8.82 to 9.18 V | 8.971 V | 8.997 V | 0.167 to 0.193 V | 9.085 V (9.675 V) |
+| 8.0 V (LEVEL 10) | 7.84 to 8.16 V | 7.991 V | 8.011 V | 0.196 to 0.230 V | 8.262 V (8.6 V) |
 
-The step from 6.0 to 9.0 V settles within 2% in 8.75 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.30 and 4.75 us, against 40 us. READY falls at each change and rises 4.95 to 8.15 us after it. The top stage node reaches 9.56 V and a MIM 4.05 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the table made on commit a8a5c5a) puts every level within 2% at every point of its table, with means 5.986 to 6.015 V at 6.0 V and 8.917 to 8.971 V at 9.0 V at the 18 points of the table (`build/model/level_points.csv`). It takes 6.0 and 9.0 V from the LEVEL 10 pump line with a scaled trip, because the per-level table is not made yet (`signoff/pending`). At ss, 2.7 V, -40 C the pump gives only about 12 uA into 9.0 V against the 10 uA load.
+The step from 6.0 to 9.0 V settles within 2% in 7.95 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.33 and 6.55 us, against 40 us. READY falls at each change and rises 6.75 to 8.35 us after it; after a lower it waits until the discharge has ended, up to the fourth decision below. The top stage node reaches 9.58 V and a MIM 4.06 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). With no load the fall from 9.0 V reaches 2% of 8.0 V in 27.0 us at ss_hot and 7.3 us at ff_cold, and the output settles at 8.131 and 8.074 V, between the trip point and one pump step above it (`levels --at load=0` on the tree of commit 88ff932, outside CI; `doc/crossings.rst`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the level table `model/levels.csv` of `model/characterise.py --levels`, committed in 88ff932, and the LEVEL 10 table of bf24b93, both at ratio code 10) puts every level within 2% at every point of its tables, with means 6.034 to 6.057 V at 6.0 V, 7.982 to 8.018 V at 8.0 V and 8.941 to 9.006 V at 9.0 V at the 18 points of the table (`build/model/level_points.csv`), and all 1000 samples of each yield run within 2% at all three levels. At ss, 2.7 V, -40 C the pump gives only about 13 uA into 9.0 V against the 10 uA load.
 
 The comparator is trimmed at the tap selected at release, and its pair sees 0.8 to 1.2 V of common mode. Over the 30 samples at tt its trimmed offset moves by -0.07 to +0.07 mV between 1.2 and 0.8 V (trim bench, `offset_cm_shift_mv`), and by -1.18 to +1.65 mV at ss_hot, which is 12 mV at VOUT against the 120 mV band of 6.0 V; we budget 1.7 mV for it on top of the 2 mV trimmed offset. The tail keeps 466 mV or more at 0.8 V common mode (bias_start, every corner).
 
 ### Hold at 125 C
 
-The divider draws no current, so the output drifts at the leak on TAP over C_top. With the leaks cut at their causes and C_top at 24 stacks, the divider bench (comparator on TAP, `gmin=1e-15`) gives -10.99 mV/ms at ss_hot and -15.07 mV/ms at ff, 2.7 V, 125 C, VDDL 1.6 V, against 16 mV/ms (CI run of 8dddcc9, schematic), where the divider landed before gave -79.5 and -126 mV/ms. `make hold` runs 2 ms at both points: the drift is -10.95 and -15.06 mV/ms, the same over the first and the second ms (`doc/crossings.rst`). The output rises by at most 75 mV over 5 ms, so an 8.0 V write holds within 2% for 10.9 ms at worst and a 6.0 V one for 8.2 ms (`model/sweeps.py` on the table made on commit a8a5c5a).
+The divider draws no current, so the output drifts at the leak on TAP over C_top. With the leaks cut at their causes and C_top at 24 stacks, the divider bench (comparator on TAP, `gmin=1e-15`) gives -10.88 mV/ms at ss_hot and -14.98 mV/ms at ff, 2.7 V, 125 C, VDDL 1.6 V, against 16 mV/ms (CI run of 88ff932, schematic), where the divider landed before gave -79.5 and -126 mV/ms. `make hold` runs 2 ms at both points (commit bf24b93): the drift is -10.92 and -15.00 mV/ms, the same over the first and the second ms (`doc/crossings.rst`). The output rises by at most 76 mV over 5 ms, so an 8.0 V write holds within 2% for 9.5 ms at worst and a 9.0 V one for 12.2 ms, but a 6.0 V one for only 4.4 ms at ff, 3.6 V (5.0 ms at tt, 3.6 V; `model/sweeps.py` on the tables at ratio code 10), since the 6.0 V mean sits 35 to 57 mV over the level and its band is 120 mV. That is listed in `signoff/pending`.
 
 What is not met or not built yet stands in `signoff/pending`.
 
@@ -113,7 +114,7 @@ Four planted faults are run by `signoff run` on a copy of the project: a divider
 
 ## CPU time
 
-In the CI run of 8dddcc9, `.ci/run` ran in a fresh clone with an empty HOME on the 8-core machine, shared with other simulations, and `make test` took 1883 s of wall time and 146.8 CPU minutes (printed by `.ci/run`), within the budget of 150 but with little room: levels 28.0, model 27.6, hvgen 25.8 (four co-simulated corners), trim 24.9, rereset 7.3, pump_load 6.8, divider 6.2, divider_ratio 5.0, pump_open 4.7 and the divider's fault 3.5 CPU minutes. The CI run of 4874b6f, with the controller as transistors at tt, took 198.4 CPU minutes (hvgen 78.2, of which 58.4 at tt), so hvgen now co-simulates the controller at every corner (`doc/failures.rst`). It was not rerun held to two cores; at 146.8 CPU minutes a two-core machine needs about 75 minutes. Before the level work, the CI run of 12864da held to two cores took 2895 s of wall time and 89.8 CPU minutes. The CI run of 596f5d5 took 4312 s and 133.7 CPU minutes the same way. `.ci/run` now prints each bench's share (`benches/cpu_time.py`); the older figures were read from the run folders by hand.
+In the CI run of 88ff932, `.ci/run` ran in a fresh clone with an empty HOME, held to two cores of the 8-core machine (`taskset -c 0,1`) while one other simulation ran on a third core, and `make test` took 3589 s of wall time and 112.3 CPU minutes (printed by `.ci/run`), within the budget of 150 minutes and the 120 minutes of wall time: model 20.7, trim 20.7, levels 18.4, hvgen 16.8 (four co-simulated corners), pump_load 5.5, rereset 5.0, divider 4.1, pump_open 3.8, the divider's fault 3.3 and divider_ratio 3.1 CPU minutes. The CI run of 8dddcc9, with the same benches on all eight cores of the machine while other simulations ran, took 146.8 CPU minutes (levels 28.0, model 27.6, hvgen 25.8, trim 24.9), so these figures move by about a third with the load of the host. The CI run of 4874b6f, with the controller as transistors at tt, took 198.4 CPU minutes (hvgen 78.2, of which 58.4 at tt), so hvgen co-simulates the controller at every corner (`doc/failures.rst`). Before the level work, the CI run of 12864da held to two cores took 2895 s of wall time and 89.8 CPU minutes. The CI run of 596f5d5 took 4312 s and 133.7 CPU minutes the same way. `.ci/run` now prints each bench's share (`benches/cpu_time.py`); the older figures were read from the run folders by hand.
 
 | Part of `make test` | CPU minutes, CI run of 12864da | CI run of 596f5d5 |
 |---|---|---|

@@ -45,21 +45,21 @@ In the CI run of 596f5d5 the closed loop took about 3.2 CPU minutes of each run 
 
 `make model VDD=2.7 TEMP=125 LOAD=10e-6` (CORNER defaults to tt) runs the block benches at that point through bench model_point of `benches/model.toml` and prints the model's mean, ripple and rise. On commit 596f5d5 that example gave a mean of 7.9939 V, a ripple of 0.207 V and a rise of 11.0 us (model, 1.7 CPU minutes).
 
-`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 33.6 CPU minutes (`--jobs 5`, with the benches of commit 12864da). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD. The table and `drift.csv` in the project were made on commit a8a5c5a with `--jobs 3` (39.5 CPU minutes), after the divider was scaled to 24 C_top stacks and its leaks cut; the drift points come from the crossings' copy of the divider bench (`hold` in `benches/crossings.toml`), because the divider's own rows add a second point at the fast, hot crossing.
+`python3 model/characterise.py` makes `parameters.csv` over supply (2.7 and 3.6 V), temperature (-40, 27 and 125 C) and process (tt, ss, ff), with the comparator's noise from .noise, and `drift.csv` from the divider bench at 125 C. With the pump deck stepping at most 2 ns it took 33.6 CPU minutes (`--jobs 5`, with the benches of commit 12864da). The grid has two supplies rather than three to keep it short, and the pump's strength is close to linear in VDD. The table and `drift.csv` in the project were made with `--jobs 3` at the typical ratio code 10 and committed in bf24b93 (36.6 CPU minutes), after the divider was scaled to 24 C_top stacks and its leaks cut; the drift points come from the crossings' copy of the divider bench (`hold` in `benches/crossings.toml`), because the divider's own rows add a second point at the fast, hot crossing.
 
 `python3 model/sweeps.py` gives the supply sweep at 27 C and the temperature sweep at 3.3 V for each process, interpolating the table linearly, a 1000-sample yield at every row of the table and the longest hold at 125 C. It writes `build/model/sweeps.csv`, `levels.csv`, `level_points.csv` (mean, ripple and rise at 6.0, 8.0 and 9.0 V at every point of the table), `yield.csv` and `hold.csv` for the datasheet's plots, each headed by a line that names the generator and its tables.
 
-From the table of commit 12864da (model, block benches on the schematic and extracted pump), the mean stays between 7.965 V (tt, 2.75 V, 27 C) and 8.026 V (ff, 3.0 V, 27 C), the ripple between 0.15 and 0.25 V and the rise between 11.4 us (tt and ff, 125 C) and 24.4 us (ss, -40 C). The yield draws the residual offset uniformly from 0 to 0.95 mV (offset_after_mv of the trim bench over 30 samples a corner), the ratio with the sigma of divider_ratio over 30 samples at tt (2.29e-5 on 0.15062), and the comparator's noise from .noise (113 to 225 uV at TAP) once a decision. The noise is an estimate, since ngspice's devices are silent in transient. Every row keeps all 1000 samples within 8.0 V +-2%, with means from 7.958 to 8.040 V and a sigma of at most 9.8 mV (tt, 3.6 V, 125 C; 3.4 mV at every other row). At 125 C TAP falls by 79 to 127 mV/ms referred to VOUT, so the output rises, and the mean leaves the 2% band after 1.0 ms at the worst (ff, 3.6 V). That figure extrapolates the divider bench's 57 us hold.
+From the tables committed in bf24b93 (`parameters.csv`, `drift.csv`) and 88ff932 (`levels.csv`) (model, block benches on the schematic and extracted pump), the mean at 8.0 V stays between 7.982 and 8.018 V at the 18 points of the table, the ripple between 0.15 and 0.26 V and the rise between 11.2 us (tt, 3.6 V, 125 C) and 25.4 us (ss, 3.6 V, -40 C). The yield draws the residual offset uniformly from 0 to 0.95 mV (offset_after_mv of the trim bench over 30 samples a corner), the ratio with the relative sigma of divider_ratio over 30 samples at tt in the CI run of 12864da (2.29e-5 on 0.15062, when C_top was smaller), and the comparator's noise from .noise (113 to 225 uV at TAP) once a decision. The noise is an estimate, since ngspice's devices are silent in transient. Every row keeps all 1000 samples within 2% at 6.0, 8.0 and 9.0 V, with means from 6.030 to 6.068 V, 7.977 to 8.030 V and 8.935 to 9.006 V and a sigma of at most 9.5 mV (tt, 3.6 V, 125 C). At 125 C TAP falls by 10.9 to 15.1 mV/ms referred to VOUT (divider bench, 57 us hold, `drift.csv`), so the output rises, and the mean leaves the 2% band after 9.5 ms at 8.0 V, 12.2 ms at 9.0 V and 4.4 ms at 6.0 V at the worst point (ff, 3.6 V). At 6.0 V the mean sits 35 to 57 mV over the level and the band is 120 mV, so the 5 ms write is not held there at ff (`signoff/pending`).
 
 ## Levels
 
 The output is set to 6.0 V + 0.2 V x LEVEL. The tap is VREF (30 + LEVEL) / 45 against a fixed divider ratio, so the model takes the trip at a level as the LEVEL 10 trip times (30 + LEVEL) / 40, with the residual offset kept apart as before, since it is referred to VOUT through the same ratio at every level. The pump's line is not straight over 3 V, so it is measured around each level rather than extrapolated from 8.0 V.
 
-`make model LEVEL=0` (0 to 15, default 10) runs the block benches at that level: the pump is held 0.4 V either side of the level, the divider's slow ramp is scaled with the tap and the level block selects that tap, so the trip is measured there. Below 8.0 V the start-up crossings above the first held level are left out of the pump deck, since the pump never reaches them.
+`make model LEVEL=0` (0 to 15, default 10) runs the block benches at that level: the pump is held 0.4 V under the level and 0.4 V over it (0.15 V over it above 8.0 V, where the weakest pump climbs to only 9.18 V at LEVEL 15), the divider's slow ramp is scaled with the tap and the level block selects that tap, so the trip is measured there. Below 8.0 V the start-up crossings above the first held level are left out of the pump deck, since the pump never reaches them.
 
 `python3 model/characterise.py --levels` measures the pump line and the trip at LEVEL 0 and 15 over the same grid into `levels.csv` (outside CI). It runs every point even when one fails, lists each failure and then writes no table, since a level table with a hole cannot be interpolated. `model/sweeps.py` then gives the mean and ripple against level for each process at 3.3 V and 27 C, linear in level between the measured levels, the yield at 6.0, 8.0 and 9.0 V and the longest hold at each of them. Without `levels.csv` every level takes the LEVEL 10 line and the scaled trip, and the script says so. `--hold-drift 12` gives the longest hold from a drift of 12 mV/ms at VOUT instead of the divider bench's, since the drift is the TAP leak over C_top at every level and the band narrows to 120 mV at 6.0 V.
 
-At ss, 2.7 V and -40 C the pump under 10 uA climbs to only 9.18 V at LEVEL 15, so the held point at 9.4 V fails and `--levels` writes no table. The line through its two held points there (19.4 uA at 8.57 V, 9.3 uA at 9.18 V) gives about 12 uA at 9.0 V against the 10 uA load, so LEVEL 15 has little margin at that corner. A level table needs that point held lower, or LEVEL 15 left out at that corner, which is a choice for the bench rather than the model.
+`levels.csv` in the project holds all 36 points (`--jobs 4`, 70.8 CPU minutes, at ratio code 10). At ss, 2.7 V and -40 C the pump under 10 uA climbs to only 9.18 V at LEVEL 15; its line there (Voc 9.85 V, Rout 66.0 kOhm) gives about 13 uA into 9.0 V against the 10 uA load, so LEVEL 15 has little margin at that corner.
 
 The CI model bench and its model_agreement row stay at LEVEL 10.
 
