@@ -155,7 +155,8 @@ A lowered level must be reached with no load on VOUT too, where only the
 controller's discharge sink takes charge off the output. The levels bench was
 run with ``--at load=0`` (40 pF alone) at ss_hot, where the sink is weakest
 (3.4 uA), and at ff_cold (``signoff sim signoff/lakhv.toml levels --corner
-ss_hot --at load=0``, and the same at ff_cold, on the tree of commit 88ff932,
+ss_hot --at load=0``, and the same at ff_cold, with the circuits, benches
+and controller exactly as committed in 88ff932, run just before that commit;
 controller co-simulated, extracted pump and schematic blocks, outside CI;
 8.3 and 9.2 CPU minutes).
 

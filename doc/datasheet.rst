@@ -289,13 +289,16 @@ Both tables are from the levels bench (release at LEVEL 0, LEVEL 15 40 us
 after release, LEVEL 10 60 us later, 20 us holds, 40 pF and 10 uA, controller
 co-simulated, extracted pump and schematic blocks), the CI run of commit
 88ff932, except the no-load fall, which is the same bench with ``--at load=0``
-on the tree of that commit, outside CI (``doc/crossings.rst``; the mean at
+outside CI, with the circuits, benches and controller exactly as committed in
+88ff932, run just before that commit (``doc/crossings.rst``; the mean at
 8.0 V is then 8.131 V at ss_hot and 8.074 V at ff_cold). The peak of a lowered
 level counts from the output's first entry into its 2% band. The first pump
 cycle after a fall carries the charge stored for the higher level, which gives
 the 8.26 V peak at 8.0 V. With the output held at 9.0 V at ff_cold the
 extracted pump's top node reaches 9.52 V and a stage-5 MIM 4.04 V (pump_load
-with ``--at vhold=9.0 --at vstep=0``).
+with ``--at vhold=9.0 --at vstep=0``, ``signoff sim`` outside CI on the tree of
+commit d17c2d5; the pump, clock driver and pump_load bench have not changed
+since).
 
 .. image:: levels.png
    :alt: VOUT and READY over the level schedule at ss_hot and ff_cold
@@ -346,7 +349,7 @@ from the whole-generator bench (hvgen) unless it says otherwise.
      - at most 220 uA at tt
      - schematic, extracted pump
    * - Supply current from VDDL in regulation
-     - 0.34 uA
+     - 0.35 uA (ss_hot)
      - 0.38 uA
      - 0.42 uA (ff_cold)
      - printed
@@ -451,7 +454,7 @@ pump benches, at every corner. The figures are the worst of the CI run.
      - Worst, pump open loop (ss_hot and ff_cold)
    * - g5v0d10v5, gate to source
      - 5.5 V
-     - 4.52 V (ff_cold)
+     - 4.51 V (ff_cold)
      - 4.41 V (ff_cold)
    * - g5v0d10v5, drain to source and gate to drain
      - 10.5 V

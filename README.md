@@ -16,7 +16,7 @@ The flying capacitors swing on a rail VCLK that is made from VREF and held at or
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 88ff932 (`build/signoff/lakhv/spec/values.csv` and each bench's log), unless a row names another run. The pump is the extracted layout in every run (capacitance only). The comparator, divider, level block and clock driver are schematics, and the controller is its synthesised gate netlist co-simulated in Icarus at every corner. With the controller as the kit's transistors the whole generator at tt gives a mean of 8.002 V, ripple 0.223 V and rise 18.1 us (`make typ_transistors` on the tree of commit 88ff932, outside CI, 55.2 CPU minutes; it exits 1 on the listed p+ forward bias row, 1.005 V, as the co-simulated run does). Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+The figures below come from the whole sign-off run of `.ci/run` in a fresh clone of commit 88ff932 (`build/signoff/lakhv/spec/values.csv` and each bench's log), unless a row names another run. The pump is the extracted layout in every run (capacitance only). The comparator, divider, level block and clock driver are schematics, and the controller is its synthesised gate netlist co-simulated in Icarus at every corner. With the controller as the kit's transistors the whole generator at tt gives a mean of 8.002 V, ripple 0.223 V and rise 18.1 us (`make typ_transistors` outside CI, with the circuits and controller of commit 88ff932, 55.2 CPU minutes; it exits 1 on the listed p+ forward bias row, 1.005 V, as the co-simulated run does). Both configurations end SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
 | Row of the specification | Limit | Result | Where | From, every row in the CI run of 88ff932 |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ LEVEL[3:0] sets the output to 6.0 V + 0.2 V x LEVEL. The level bench calibrates 
 | 9.0 V (LEVEL 15) | 8.82 to 9.18 V | 8.971 V | 8.997 V | 0.167 to 0.193 V | 9.085 V (9.675 V) |
 | 8.0 V (LEVEL 10) | 7.84 to 8.16 V | 7.991 V | 8.011 V | 0.196 to 0.230 V | 8.262 V (8.6 V) |
 
-The step from 6.0 to 9.0 V settles within 2% in 7.95 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.33 and 6.55 us, against 40 us. READY falls at each change and rises 6.75 to 8.35 us after it; after a lower it waits until the discharge has ended, up to the fourth decision below. The top stage node reaches 9.58 V and a MIM 4.06 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). With no load the fall from 9.0 V reaches 2% of 8.0 V in 27.0 us at ss_hot and 7.3 us at ff_cold, and the output settles at 8.131 and 8.074 V, between the trip point and one pump step above it (`levels --at load=0` on the tree of commit 88ff932, outside CI; `doc/crossings.rst`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the level table `model/levels.csv` of `model/characterise.py --levels`, committed in 88ff932, and the LEVEL 10 table of bf24b93, both at ratio code 10) puts every level within 2% at every point of its tables, with means 6.034 to 6.057 V at 6.0 V, 7.982 to 8.018 V at 8.0 V and 8.941 to 9.006 V at 9.0 V at the 18 points of the table (`build/model/level_points.csv`), and all 1000 samples of each yield run within 2% at all three levels. At ss, 2.7 V, -40 C the pump gives only about 13 uA into 9.0 V against the 10 uA load.
+The step from 6.0 to 9.0 V settles within 2% in 7.95 us at ss_hot and 7.35 us at ff_cold, and the fall from 9.0 to 8.0 V in 5.33 and 6.55 us, against 40 us. READY falls at each change and rises 6.75 to 8.35 us after it; after a lower it waits until the discharge has ended, up to the fourth decision below. The top stage node reaches 9.58 V and a MIM 4.06 V over the whole schedule, and every rating row of the bench is met except the p+ forward bias of the start-up (0.86 to 1.09 V, listed in `signoff/pending`). With no load the fall from 9.0 V reaches 2% of 8.0 V in 27.0 us at ss_hot and 7.3 us at ff_cold, and the output settles at 8.131 and 8.074 V, between the trip point and one pump step above it (`levels --at load=0` outside CI, with the circuits, benches and controller exactly as committed in 88ff932; `doc/crossings.rst`). The model (`make model ... LEVEL=n`, `model/sweeps.py` on the level table `model/levels.csv` of `model/characterise.py --levels`, committed in 88ff932, and the LEVEL 10 table of bf24b93, both at ratio code 10) puts every level within 2% at every point of its tables, with means 6.034 to 6.057 V at 6.0 V, 7.982 to 8.018 V at 8.0 V and 8.941 to 9.006 V at 9.0 V at the 18 points of the table (`build/model/level_points.csv`), and all 1000 samples of each yield run within 2% at all three levels. At ss, 2.7 V, -40 C the pump gives only about 13 uA into 9.0 V against the 10 uA load.
 
 The comparator is trimmed at the tap selected at release, and its pair sees 0.8 to 1.2 V of common mode. Over the 30 samples at tt its trimmed offset moves by -0.07 to +0.07 mV between 1.2 and 0.8 V (trim bench, `offset_cm_shift_mv`), and by -1.18 to +1.65 mV at ss_hot, which is 12 mV at VOUT against the 120 mV band of 6.0 V; we budget 1.7 mV for it on top of the 2 mV trimmed offset. The tail keeps 466 mV or more at 0.8 V common mode (bias_start, every corner).
 
