@@ -99,7 +99,7 @@ Pins
    * - RSTN
      - input
      - VDDL
-     - power-on reset, low active
+     - power-on reset, low active; hold it low until VDD, VDDL and VREF are within their ranges, since the trim is made once, after RSTN rises
    * - VREF
      - input
      - 1.2 V
@@ -146,8 +146,8 @@ Operating conditions
      - 1.2 V
      - 1.2 V
    * - Load on VOUT
-     - 
-     - 40 pF and 10 uA
+     - 40 pF, and 0 uA
+     - 40 pF, and 10 uA
 
 Start-up sequence
 -----------------
@@ -169,7 +169,7 @@ corner.
      - 1
      - 1
      - 0
-     - VOUT and TAP held at 0 V, pump header off, both comparator inputs at REF, level code 10
+     - VOUT and TAP held at 0 V, pump header off, both comparator inputs at REF, level code 10. RSTN must stay low until VDD, VDDL and VREF are within range
    * - Settle
      - 32
      - 1
@@ -530,7 +530,7 @@ Application notes
 An EEPROM program or erase pulse can start once READY is high, which is at the
 first decision above the trip point, which comes with the rise: the rise to
 98% of the mean takes at most 27.9 us after release (ss_cold).
-The figures above are for the hold from 40 us to 60 us after release. Keep the load within 40 pF and 10 uA. A larger capacitance lowers the
+The figures above are for the hold from 40 us to 60 us after release. The figures hold with 40 pF on VOUT and 0 to 10 uA. A smaller capacitance raises the ripple, and at 10 pF it is beyond the 0.4 V limit. A larger capacitance lowers the
 ripple and slows the rise, and a larger current lowers the mean by about one
 droop (I / (5 MHz x C_L)) more than the budget allows.
 
@@ -584,7 +584,10 @@ If the comparator sticks with its decision below (EN high), the pump runs on
 every cycle and VOUT rises towards the open-loop voltage of the pump, beyond
 the 8.6 V row: 9.86 V at ss_hot and 10.37 V at ff_cold under 10 uA, where the
 top stage node reaches 10.82 V against the 11 V junction rating and a MIM
-4.67 V against its 5.0 V (pump_open, extracted, CI run of 12864da). If it sticks above, the pump never runs and VOUT
+4.67 V against its 5.0 V (pump_open, extracted, CI run of 12864da).
+These hold under 10 uA at ss_hot and ff_cold only. At fast process and 125 C,
+or with no load current, the top node goes beyond 11 V and a MIM beyond
+5.0 V, so a stuck comparator can overstress the pump. If it sticks above, the pump never runs and VOUT
 falls at 0.25 V/us under 10 uA. READY does not detect either case, so a
 system that needs it must watch VOUT itself.
 

@@ -447,3 +447,23 @@ that covers it. Figures are from the schematic unless they say extracted.
      - a few mV of extra injection
      - The tie has its own gate, TIE, which rises through a long PMOS 2.7 ns (tt) to 5.2 ns (ss_hot) after RSTH falls. The hold error is -0.41 mV at tt and -1.01 mV at the crossing.
      - ``divider_hold`` row (injection plus drift)
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A stuck comparator overstresses the pump at ff and 125 C, or with no
+       load. 10 pF gives over 0.4 V ripple. RSTN released during the
+       supply ramp leaves a mistrim.
+     - datasheet misleads
+     - Stated in the datasheet.
+     - no bench
