@@ -116,7 +116,7 @@ Four planted faults are run by `signoff run` on a copy of the project: a divider
 
 In the CI run of 88ff932, `.ci/run` ran in a fresh clone with an empty HOME, held to two cores of the 8-core machine (`taskset -c 0,1`) while one other simulation ran on a third core, and `make test` took 3589 s of wall time and 112.3 CPU minutes (printed by `.ci/run`), within the budget of 150 minutes and the 120 minutes of wall time: model 20.7, trim 20.7, levels 18.4, hvgen 16.8 (four co-simulated corners), pump_load 5.5, rereset 5.0, divider 4.1, pump_open 3.8, the divider's fault 3.3 and divider_ratio 3.1 CPU minutes. The CI run of 8dddcc9, with the same benches on all eight cores of the machine while other simulations ran, took 146.8 CPU minutes (levels 28.0, model 27.6, hvgen 25.8, trim 24.9), so these figures move by about a third with the load of the host. The CI run of 4874b6f, with the controller as transistors at tt, took 198.4 CPU minutes (hvgen 78.2, of which 58.4 at tt), so hvgen co-simulates the controller at every corner (`doc/failures.rst`). Before the level work, the CI run of 12864da held to two cores took 2895 s of wall time and 89.8 CPU minutes. The CI run of 596f5d5 took 4312 s and 133.7 CPU minutes the same way. `.ci/run` now prints each bench's share (`benches/cpu_time.py`); the older figures were read from the run folders by hand.
 
-The CI run of c17ac7b, whose circuits, benches and controller are those of 88ff932, ran the same way on a slower host with nothing else running, and `make test` took 8681 s of wall time and 270.7 CPU minutes, over both the budget of 150 CPU minutes and the 120 minutes of wall time. Every bench took 2.3 to 2.9 times its CPU of the run of 88ff932 (trim 51.3, model 49.4, levels 43.9, hvgen 38.4, pump_load 12.5, rereset 12.8, divider 10.6 CPU minutes), and the hvgen, levels and pump_open figures that the documents quote came out the same, so the host set the time. CI does not fit its budget on such a host, which `signoff/pending` lists.
+The CI run of c17ac7b, whose circuits, benches and controller are those of 88ff932, ran the same way, held to two cores with nothing else running, and `make test` took 8681 s of wall time and 270.7 CPU minutes, over both the budget of 150 CPU minutes and the 120 minutes of wall time. Every bench took 2.3 to 2.9 times its CPU of the run of 88ff932 (trim 51.3, model 49.4, levels 43.9, hvgen 38.4, pump_load 12.5, rereset 12.8, divider 10.6 CPU minutes). The figures read from that run (hvgen's means, ripples and rise, the three level means, and pump_open's output, top node and stress rows) are those of 88ff932, and no deck changed, so we take the difference to be the host's. That was not measured on the earlier host, and CI does not fit its budget on this one, which `signoff/pending` lists.
 
 | Part of `make test` | CPU minutes, CI run of 12864da | CI run of 596f5d5 |
 |---|---|---|
